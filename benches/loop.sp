@@ -15,23 +15,25 @@ itn 0 ota_inp dc 0 ac 0
 vtc xota.cmg xota.cmc dc 0 ac 0
 itc 0 xota.cmg dc 0 ac 0
 
+* Bias-loop break across the link from the reference resistor to the
+* reference amplifier's input, also opened for AC
+vtb xota.vfbg xota.vfb dc 0 ac 0
+itb 0 xota.vfbg dc 0 ac 0
+
 .control
 set num_threads=1
-save vdda voutp voutn xp xn ota_inp ota_inn vcm_in xota.vbn vref xota.s xota.dn xota.dp xota.cmg xota.cmc vtp#branch vtn#branch vtc#branch
+save xota.vfb xota.vfbg vtb#branch vdda voutp voutn xp xn ota_inp ota_inn vcm_in xota.vbn vref xota.s xota.dn xota.dp xota.cmg xota.cmc vtp#branch vtn#branch vtc#branch
 
-* Operating point
-* The second takes the summing-node level and the CMFB node's refresh step
-* from the first. The level is vcm_in less the sampling shift, 0.39 V.
-op
-let step = v(xota.vbn) - v(vref)
-let level = v(vcm_in) - 0.39
-alter vcm0 dc = $&step
-alter vxlevel dc = $&level
+* Operating point at the level that the rig's transient frame found
 op
 alter @r.xota.rlnk[resistance] = 1e15
+alter @r.xota.rfbl[resistance] = 1e15
 
 * a failed operating point would fall back to the supply-at-zero state: flag it
 set bad = 0
+if $rig_ok = 0
+  set bad = 1
+end
 
 * residue loop at +0.5, -0.5 and 0 V differential output
 foreach target 0.5 -0.5 0
@@ -127,6 +129,34 @@ end
 let tcm0 = tmag[0]
 echo "CM loop: low-frequency loop gain $&tcm0, crossover $&fcc Hz, phase margin $cmpmv deg"
 
+* Bias loop of the reference amplifier
+alter vtc ac = 0
+alter itc ac = 0
+alter vtb ac = 1
+alter itb ac = 0
+ac dec 20 10 10g
+set pb = $curplot
+let v1 = v(xota.vfbg)
+let i1 = i(vtb)
+alter vtb ac = 0
+alter itb ac = 1
+ac dec 20 10 10g
+let t = -1/(1 - 1/(2*({$pb}.i1*v(xota.vfbg) - {$pb}.v1*i(vtb)) + {$pb}.v1 + i(vtb)))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+let fcb = -1
+let phcb = -1000
+meas ac fcb when tmag=1 fall=1
+meas ac phcb find tph when tmag=1 fall=1
+set bpmv = -1
+if fcb > 0
+  let bpm = 180 + phcb
+  set bpmv = "$&bpm"
+end
+let tb0 = 20*log10(tmag[0])
+echo "bias loop: low-frequency loop gain $&tb0 dB, crossover $&fcb Hz, phase margin $bpmv deg"
+alter itb ac = 0
+
 * headroom: Vds less Vdsat of the tail, input pair, cascodes and loads (worse side of each pair),
 * at -0.5, 0 and +0.5 V differential output, with the input common mode moved by -50, 0 and +50 mV
 echo "margins (V):  cm shift  vod   tail  pair  ncasc pcasc load, open-loop gain"
@@ -196,12 +226,14 @@ end
 set gminv = "$&gmin"
 let pmx = $pmv
 let cmpmx = $cmpmv
+let bpmx = $bpmv
 let gbwx = $gbwv
 let badx = $bad
 if badx > 0.5
   echo "operating point failed: no figures"
   let pmx = -1
   let cmpmx = -1
+  let bpmx = -1
   let gbwx = -1
 end
 if pmx > 0
@@ -209,6 +241,9 @@ if pmx > 0
 end
 if cmpmx > 0
   echo "cm_pm_deg = $cmpmv"
+end
+if bpmx > 0
+  echo "bias_pm_deg = $bpmv"
 end
 if badx < 0.5
   echo "dc_gain_db = $gminv"

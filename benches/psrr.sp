@@ -7,19 +7,15 @@ xota xn xp voutp voutn vref ibias vcm_in rst vdda 0 ota
 set num_threads=1
 save voutp voutn xp xn vcm_in xota.vbn vref vdda
 
-* Operating point
-* The second takes the summing-node level and the CMFB node's refresh step
-* from the first. The level is vcm_in less the sampling shift, 0.39 V.
-op
-let step = v(xota.vbn) - v(vref)
-let level = v(vcm_in) - 0.39
-alter vcm0 dc = $&step
-alter vxlevel dc = $&level
+* Operating point at the level that the rig's transient frame found
 op
 let vod = v(voutp) - v(voutn)
 let vocm = (v(voutp) + v(voutn))/2
 echo "op: vod $&vod vocm $&vocm vcm_in $&v(vcm_in) xp $&v(xp) vdda $&v(vdda)"
 let opok = 1
+if $rig_ok = 0
+  let opok = 0
+end
 if v(vdda) < 1.5
   let opok = 0
 end

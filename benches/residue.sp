@@ -77,12 +77,18 @@ xcomp2 topn topp clk2 cmp2 cmp2_b vdda 0 comp2
 .meas tran xcm find v(xp) at={tstart+4*tframe+tamp+99n}
 .meas tran vcm_level find v(vcm_in) at={tstart+4*tframe+20n}
 
+* Start-up of the reference amplifier's loop from the supply ramp: the
+* first time its input comes within 1 % of vref. Later blips of a few mV
+* come from the top-plate switching on vcm_in and are no start-up matter.
+.meas tran bias_settle when par('abs(v(xota.vfb)-v(vref))')=0.008 fall=1
+.meas tran bias_start_ns param='1e9*bias_settle'
+
 .meas tran sampling_shift param='vcm_level - xcm'
 .meas tran settle_error_mv param='1e3*abs(vo0_45 - vo0_end)'
 .meas tran gain param='(vo1_end - vo2_end)/(0.875*(vin1 - vin2))'
 .meas tran settle_error_0p45_mv param='1e3*abs(vo3_45 - vo3_end)'
 
-.save v(voutp) v(voutn) v(xp) v(xn) v(vdiff) v(vcm_in)
+.save v(voutp) v(voutn) v(xp) v(xn) v(vdiff) v(vcm_in) v(xota.vfb) v(vref)
 
 * Batch mode runs the .tran above once the control lines are done.
 .control

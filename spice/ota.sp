@@ -13,7 +13,7 @@ xmpbc vbp vcp ypb vdda sky130_fd_pr__pfet_01v8_lvt w=17.5 l=1 nf=2 ad=2.537 as=5
 
 * reference current vref/rv for the string and the pmos cascode bias
 xoat oas vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 uA tail, enough for a 5 uA loop
-xoa1 oam vfb oas vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: leaves tail room at 0.8 V input at ss_cold
+xoa1 oam vfbg oas vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: leaves tail room at 0.8 V input at ss_cold
 xoa2 oao vref oas vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoa1
 xoa3 oam oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain
 xoa4 oao oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoa3
@@ -21,6 +21,7 @@ xmpv vfb oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.
 xrv vfb vssa vssa sky130_fd_pr__res_high_po_0p35 l=147  $ 0.8 V / 160 kohm = 5 uA, same sheet as the string
 xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF Miller cap: loop crossover 2 to 3 MHz, 61 to 71 degrees of margin
 xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm in series: moves the Miller cap's right-half-plane zero out
+rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the bias-loop bench's break point
 
 * pmos cascode bias: cascode replica a fixed drop below vdda
 xmpq vbq oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ half of xmpv: 2.5 uA
