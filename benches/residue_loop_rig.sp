@@ -79,7 +79,7 @@ set rig_ok = 0
 op
 let step = v(xota.vbn) - v(vref)
 alter vcm0 dc = $&step
-tran 0.1n 85n
+tran 1n 85n
 let xpl = -1
 let xnl = -1
 let vopl = -1
