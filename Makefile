@@ -1,17 +1,20 @@
 # Skorvi build, tests and sign-off
 
 PYTHON ?= python3
+# Python with the klayout module, for the layout scripts
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 BUILD := build
 RTL := rtl/ctrl.sv
 COSIM := $(BUILD)/rtl/ctrl_cosim.vvp
 TB := $(BUILD)/rtl/ctrl_tb.vvp
+GDS := $(BUILD)/gds/cdac1_array.gds
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl netlists tb logic-bench unit test signoff convert clean
+.PHONY: all rtl netlists layout layout-png tb logic-bench unit test signoff convert clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: $(COSIM)
 
@@ -25,6 +28,11 @@ $(TB): tb/ctrl_tb.sv $(RTL)
 
 netlists:
 	$(PYTHON) scripts/gen_cdac1_array.py --check
+
+layout: $(GDS)
+
+$(GDS): scripts/draw_cdac1_array.py scripts/gen_cdac1_array.py
+	$(PYTHON_EXE) scripts/draw_cdac1_array.py --out $@
 
 tb: $(TB)
 	vvp -n $(TB)
