@@ -34,16 +34,20 @@ EXTENSION = 0.6                  # dummy plate widened outward to carry its via3
 # below is that figure plus a margin.
 CAPM_CLEAR = 1.34 + 0.02
 
-# Array pitch: plates 1.22 um apart, above capm.2b's 1.2 um
+# Array pitch: plates 1.22 um apart, above capm.2b's 1.2 um. Rows of
+# opposite sides face each other across a wider gap, which keeps the xp and
+# xn strips apart.
 PITCH_X = PLATE + 1.22
-GAP = 1.22
+GAP = 2.4
 
-# Bottom-plate tracks on met2, one per net of the side, in every channel.
-# The smallest bits sit mid-channel, furthest from the top-plate rows.
-TRACK_ORDER = ["b5", "b3", "b1", "b0", "bd", "b2", "bf", "b4"]
+# Bottom-plate tracks on met2, one per net present in a channel, spread over
+# a band under a met4 shield. Small bits alternate with large ones.
+TRACK_ORDER = ["b5", "b1", "b4", "b0", "b3", "bd", "b2", "bf"]
 TRACK_W = 0.28
 TRACK_PITCH = 0.42
-TRACK_FIRST = CAPM_CLEAR - 0.14 + 0.165    # tab end 0.165 past the track centre
+# The band keeps 1 um more than the tabs need from the rows, which moves the
+# met4 shield away from the top-plate strips.
+TRACK_FIRST = CAPM_CLEAR - 0.14 + 0.165 + 1.0
 CHANNEL = 2 * TRACK_FIRST + (len(TRACK_ORDER) - 1) * TRACK_PITCH
 SHIELD_INSET = TRACK_FIRST - TRACK_W / 2 - 0.1    # met4 shield over the tracks alone
 
@@ -60,58 +64,79 @@ CORE = 32                        # core rows and columns
 SIDE_ROWS = 16                   # rows of each side
 
 
+# Row pairs of the p side; the n side takes the others. Both sets are
+# symmetric about the centre, and the rows of a pair share one channel.
+P_PAIRS = {0, 2, 4, 6, 9, 11, 13, 15}
+
+# Upper half of each side, local rows 0 to 7, as (group, cells) per row; rows
+# 8 to 15 are the point mirror. The flip section sits at the mean square
+# distance of the array from its centre, and the small bits at the centre on
+# short tracks. "mixed" cells hold b0 or the dummy, one of each mirrored pair.
+ROW_PLAN = [
+    [("b5", 16), ("b4", 16)],
+    [("b4", 32)],
+    [("b5", 32)],
+    [("bf", 32)],
+    [("b5", 32)],
+    [("b5", 32)],
+    [("b3", 24), ("b4", 8)],
+    [("b2", 14), ("b1", 7), ("mixed", 7), ("b3", 4)],
+]
+
+
 def side_of(row):
-    """Rows run p n n p p n n p ..., so that each side's rows are symmetric about the centre."""
-    return "p" if row % 4 in (0, 3) else "n"
+    return "p" if row // 2 in P_PAIRS else "n"
+
+
+def side_rows(side):
+    return [row for row in range(CORE) if side_of(row) == side]
+
+
+def local_to_global(side, local):
+    """Global row of a side's local row."""
+    return side_rows(side)[local]
+
+
+def dither(count):
+    """Bit-reversed visiting order of count = 2**n positions."""
+    bits = count.bit_length() - 1
+    return [int(f"{index:0{bits}b}"[::-1], 2) for index in range(count)]
 
 
 def assign_groups():
     """Group of every cell of one side's 16 x 32 grid, point-symmetric about its centre.
 
-    Each upper-half slot and its mirror take the same group. The slots are
-    visited in an ordered-dither sequence and each goes to the group furthest
-    behind its share, so every group is spread over the whole array. The two
-    7-cell groups share 7 mirrored pairs, one cell each, oriented to keep each
-    centroid within a small fraction of a pitch of the centre.
+    Each row of ROW_PLAN is filled in dither order, each column going to the
+    group furthest behind its share, and mirrored into the lower half. The
+    two 7-cell groups share 7 mirrored pairs, one cell each, oriented to keep
+    each centroid within a small fraction of a pitch of the centre.
     """
-    half = SIDE_ROWS // 2
-    pairs = {name: count // 2 for name, count in SECTIONS if name not in ("b0", "bd")}
-    pairs["b0bd"] = 7
-    total = sum(pairs.values())
-    assert total == half * CORE
-
-    # Visit slots in dither order
-    slots = []
-    for index in range(total):
-        bits = [(index >> bit) & 1 for bit in range(8)]
-        column = (bits[0] << 4) | (bits[2] << 3) | (bits[4] << 2) | (bits[6] << 1) | bits[7]
-        row = (bits[1] << 2) | (bits[3] << 1) | bits[5]
-        slots.append((row, column))
-
-    # Hand each slot to the group furthest behind
-    taken = dict.fromkeys(pairs, 0)
     grid = [[None] * CORE for _ in range(SIDE_ROWS)]
     mixed = []
-    for index, (row, column) in enumerate(slots):
-        name = max(pairs, key=lambda n: (pairs[n] * (index + 1) / total - taken[n], pairs[n]))
-        taken[name] += 1
-        if name == "b0bd":
-            mixed.append((row, column))
-        else:
-            grid[row][column] = name
-            grid[SIDE_ROWS - 1 - row][CORE - 1 - column] = name
+    for row, plan in enumerate(ROW_PLAN):
+        shares = dict(plan)
+        assert sum(shares.values()) == CORE
+        taken = dict.fromkeys(shares, 0)
+        for index, column in enumerate(dither(CORE)):
+            name = max(shares, key=lambda n: (shares[n] * (index + 1) / CORE - taken[n], shares[n]))
+            taken[name] += 1
+            if name == "mixed":
+                mixed.append((row, column))
+            else:
+                grid[row][column] = name
+                grid[SIDE_ROWS - 1 - row][CORE - 1 - column] = name
 
     # Orient the shared pairs
-    def offset(choice):
-        cells = [cell if flip == 0 else mirror(cell) for cell, flip in zip(mixed, choice)]
-        dx = sum(column for _, column in cells) / 7 - (CORE - 1) / 2
-        dy = sum(physical_row(row) for row, _ in cells) / 7
-        return (dx * PITCH_X) ** 2 + dy ** 2, choice
-
     def mirror(cell):
         return SIDE_ROWS - 1 - cell[0], CORE - 1 - cell[1]
 
-    _, best = min(offset(choice) for choice in itertools.product((0, 1), repeat=7))
+    def offset(choice):
+        cells = [cell if flip == 0 else mirror(cell) for cell, flip in zip(mixed, choice)]
+        dx = sum(column for _, column in cells) / len(cells) - (CORE - 1) / 2
+        dy = sum(physical_row(row) for row, _ in cells) / len(cells)
+        return (dx * PITCH_X) ** 2 + dy ** 2, choice
+
+    _, best = min(offset(choice) for choice in itertools.product((0, 1), repeat=len(mixed)))
     for cell, flip in zip(mixed, best):
         b0 = cell if flip == 0 else mirror(cell)
         bd = mirror(b0)
@@ -120,25 +145,15 @@ def assign_groups():
     return grid
 
 
-def local_to_global(side, local):
-    """Global row of a side's local row."""
-    base = 2 * local
-    if side == "p":
-        return base + (local % 2)
-    return base + 1 - (local % 2)
-
-
 class Stack:
-    """Vertical positions: ring row, channel, core rows with gaps and channels, ring row."""
+    """Vertical positions: ring row, row pairs around their channels with gaps between pairs, ring row."""
 
     def __init__(self):
         rows = list(range(-1, CORE + 1))
         self.separation = {}
         for upper, lower in zip(rows, rows[1:]):
-            if upper < 0 or lower >= CORE or side_of(upper) == side_of(lower):
-                self.separation[upper] = CHANNEL
-            else:
-                self.separation[upper] = GAP
+            paired = 0 <= upper and lower < CORE and upper % 2 == 0
+            self.separation[upper] = CHANNEL if paired else GAP
         y, self.y = 0.0, {}
         for row in rows:
             self.y[row] = y
@@ -169,6 +184,27 @@ def physical_row(local):
     return (_STACK.y[local_to_global("p", local)] + _STACK.y[local_to_global("n", local)]) / 2
 
 
+def track_depths(grid):
+    """Depth of each net's track below the top of each channel: {(pair, name): um}.
+
+    The nets of a channel are spread evenly over the track band, in
+    TRACK_ORDER, and the mirrored channel takes them in reverse, so that a
+    cell and its mirror have tabs of equal length.
+    """
+    depths = {}
+    span = CHANNEL - 2 * TRACK_FIRST
+    for pair in range(SIDE_ROWS // 2):
+        names = {grid[row][column] for row in (2 * pair, 2 * pair + 1) for column in range(CORE)}
+        order = [name for name in TRACK_ORDER if name in names]
+        if pair >= SIDE_ROWS // 4:
+            order.reverse()
+        step = span / (len(order) - 1) if len(order) > 1 else 0
+        for index, name in enumerate(order):
+            depth = TRACK_FIRST + index * step if len(order) > 1 else CHANNEL / 2
+            depths[pair, name] = round(depth * 200) / 200
+    return depths
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -196,37 +232,37 @@ def column_x(column):
     return (column - (CORE - 1) / 2) * PITCH_X
 
 
-def draw(fault=None):
+def draw():
     drawing = Drawing()
     stack = Stack()
     grid = assign_groups()
-    track_depth = {name: TRACK_FIRST + index * TRACK_PITCH for index, name in enumerate(TRACK_ORDER)}
+    depths = track_depths(grid)
 
-    def track_y(upper, name):
-        return stack.channel_top(upper) - track_depth[name]
+    def channel_of(row):
+        """Upper row and pair index of the channel that row shares."""
+        upper = row if row % 2 == 0 else row - 1
+        return upper, side_rows(side_of(row)).index(upper) // 2
 
-    # Core cells
-    print(f"drawing {2 * CORE * CORE // 2} array cells")
-    groups = {}
+    # Core cells, each tab down or up to its net's track
+    print(f"drawing {CORE * CORE} array cells")
+    reach = {}
     for side in ("p", "n"):
         for local in range(SIDE_ROWS):
             row = local_to_global(side, local)
+            upper, pair = channel_of(row)
             for column in range(CORE):
-                groups[row, column] = side + grid[local][column]
-
-    for (row, column), net in groups.items():
-        x, y = column_x(column), stack.y[row]
-        unit_cell(drawing, x, y)
-        name = net[1:]
-        if fault == "short_b5_bf" and (row, column) == (0, 0):
-            name = "bf"
-        if stack.channel_below(row):
-            tab_x, end = x - TAB_OFFSET, track_y(row, name)
-            drawing.box(MET3, tab_x - TAB / 2, y - PLATE / 2, tab_x + TAB / 2, end - CUT / 2 - 0.07)
-        else:
-            tab_x, end = x + TAB_OFFSET, track_y(row - 1, name)
-            drawing.box(MET3, tab_x - TAB / 2, y + PLATE / 2, tab_x + TAB / 2, end + CUT / 2 + 0.07)
-        drawing.square(VIA2, tab_x, end, CUT)
+                name = grid[local][column]
+                x, y = column_x(column), stack.y[row]
+                unit_cell(drawing, x, y)
+                end = stack.channel_top(upper) - depths[pair, name]
+                if row == upper:
+                    tab_x = x - TAB_OFFSET
+                    drawing.box(MET3, tab_x - TAB / 2, y - PLATE / 2, tab_x + TAB / 2, end - CUT / 2 - 0.07)
+                else:
+                    tab_x = x + TAB_OFFSET
+                    drawing.box(MET3, tab_x - TAB / 2, y + PLATE / 2, tab_x + TAB / 2, end + CUT / 2 + 0.07)
+                drawing.square(VIA2, tab_x, end, CUT)
+                reach.setdefault((side, upper, name, end), []).append(tab_x)
 
     # Dummy ring
     ring = [(row, column) for row in (-1, CORE) for column in range(-1, CORE + 1)]
@@ -253,20 +289,23 @@ def draw(fault=None):
     def mirrored(x, side):
         return x if side == "p" else -x
 
-    # Channels: tracks, vias to the buses, met4 shields
-    print(f"drawing {len(stack.separation) - list(stack.separation.values()).count(GAP)} channels")
+    # Tracks from each net's furthest cell in a channel to its bus
+    print(f"drawing {len(reach)} tracks")
+    spans = {}
+    for (side, upper, name, y), tabs in reach.items():
+        bus = mirrored(buses[name], side)
+        if side == "p":
+            drawing.box(MET2, bus - 0.25, y - TRACK_W / 2, max(tabs) + 0.3, y + TRACK_W / 2)
+        else:
+            drawing.box(MET2, min(tabs) - 0.3, y - TRACK_W / 2, bus + 0.25, y + TRACK_W / 2)
+        drawing.square(VIA1, bus, y, VIA1_CUT)
+        spans.setdefault((side, name), []).append(y)
+
+    # Channel shields on met4, tied to the planes
     for upper, separation in stack.separation.items():
         if separation != CHANNEL:
             continue
-        side = side_of(upper if upper >= 0 else upper + 1)
         top = stack.channel_top(upper)
-        for name in TRACK_ORDER:
-            y = top - track_depth[name]
-            bus = mirrored(buses[name], side)
-            inner = mirrored(column_x(CORE - 1) + TAB_OFFSET + 0.3, side)
-            outer = bus - 0.25 if side == "p" else bus + 0.25
-            drawing.box(MET2, outer, y - TRACK_W / 2, inner, y + TRACK_W / 2)
-            drawing.square(VIA1, bus, y, VIA1_CUT)
         shield_top, shield_bottom = top - SHIELD_INSET, top - CHANNEL + SHIELD_INSET
         drawing.box(MET4, shield_end, shield_bottom, -shield_end, shield_top)
         for x in (shield_end + 0.3, -shield_end - 0.3):
@@ -299,7 +338,7 @@ def draw(fault=None):
     for row in range(CORE):
         side, y = side_of(row), stack.y[row]
         drawing.box(MET4, column_x(0), y - STRIP_W / 2, column_x(CORE - 1), y + STRIP_W / 2)
-        neighbour = row + 1 if stack.channel_above(row) or row == 0 else row - 1
+        neighbour = row - 1 if row % 2 == 0 else row + 1
         gap_y = (y + stack.y[neighbour]) / 2
         jog = column_x(CORE - 1) + PITCH_X / 2
         end, spine = column_x(CORE - 1), -spine_x
@@ -311,23 +350,17 @@ def draw(fault=None):
         drawing.box(MET4, jog, gap_y - EXIT_W / 2, spine, gap_y + EXIT_W / 2)
         exits[side].append(gap_y)
 
-    label_y = array_bottom - 3.0
     for side, net in (("p", "xp"), ("n", "xn")):
         x = -spine_x if side == "p" else spine_x
-        drawing.box(MET4, x - SPINE_W / 2, label_y - 0.5, x + SPINE_W / 2, max(exits[side]) + EXIT_W / 2)
-        drawing.label(MET4, net, x, label_y)
+        drawing.box(MET4, x - SPINE_W / 2, min(exits[side]) - EXIT_W / 2, x + SPINE_W / 2, max(exits[side]) + EXIT_W / 2)
+        drawing.label(MET4, net, x, min(exits[side]))
 
-    # Bottom-plate buses, labelled below the array
+    # Bottom-plate buses over their tracks' span, labelled at the lower end
     print("drawing bottom-plate buses and vssa planes")
-    for side in ("p", "n"):
-        channels = [stack.channel_top(upper) - track_depth[name]
-                    for upper, separation in stack.separation.items() if separation == CHANNEL
-                    for name in TRACK_ORDER
-                    if side_of(upper if upper >= 0 else upper + 1) == side]
-        for name in TRACK_ORDER:
-            x = mirrored(buses[name], side)
-            drawing.box(MET1, x - BUS_W / 2, label_y - 0.5, x + BUS_W / 2, max(channels) + 0.2)
-            drawing.label(MET1, side + name, x, label_y)
+    for (side, name), ys in spans.items():
+        x = mirrored(buses[name], side)
+        drawing.box(MET1, x - BUS_W / 2, min(ys) - 0.3, x + BUS_W / 2, max(ys) + 0.3)
+        drawing.label(MET1, side + name, x, min(ys))
 
     # vssa planes over the bus fields
     for sign in (1, -1):
