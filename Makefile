@@ -34,6 +34,10 @@ layout: $(GDS)
 $(GDS): scripts/draw_cdac1_array.py scripts/gen_cdac1_array.py
 	$(PYTHON_EXE) scripts/draw_cdac1_array.py --out $@
 
+# The picture in doc/cdac1_array.rst
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/render_cdac1_array.py --gds $(GDS) --out doc/cdac1_array.png
+
 tb: $(TB)
 	vvp -n $(TB)
 

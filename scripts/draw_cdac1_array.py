@@ -142,6 +142,12 @@ def assign_groups():
         bd = mirror(b0)
         grid[b0[0]][b0[1]] = "b0"
         grid[bd[0]][bd[1]] = "bd"
+
+    # Check against the schematic's sections
+    for name, count in SECTIONS:
+        placed = sum(row.count(name) for row in grid)
+        if placed != count:
+            raise ValueError(f"{name}: {placed} cells placed, the schematic has {count}")
     return grid
 
 
