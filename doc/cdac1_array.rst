@@ -201,8 +201,10 @@ final layout.
 Planted fault
 -------------
 
-``tests/faults/cdac1_b5_on_flip_track.patch`` sends one bit-5 cell's tab to
-the flip section's track, which joins ``pb5`` to ``pbf``. LVS must fail on it.
+``tests/faults/cdac1_b5_on_flip_track.patch`` sends the tab of one bit-5 cell
+on each side to the flip section's track, so that cell joins the flip
+section. LVS fails on it with bit 5 one unit short and the flip section one
+unit over.
 ``tests/test_cdac1_layout.py`` reads the GDS back through its own
 connectivity and checks each group's count, top plate and centroid, the
 dummy ring, and that the p and n groups use the same columns.
