@@ -11,13 +11,6 @@ Skorvi residue stage, settling and gain
 .param tframe=150n tstart=300n tamp=35n
 .param tramp=100n
 
-* Supplies and references
-vsupply vdd_src 0 pwl(0 0 {tramp} {vdd})
-rsupply vdd_src vdda 0.5
-vrefsrc vref_src 0 pwl(0 0 {tramp} 0.8)
-rref vref_src vref 10
-iibias 0 ibias pwl(0 0 {tramp} 10u)
-
 * Inputs: +0.4 V step, +0.2 V and -0.2 V residues, +0.45 V step
 .param vdac=12.5m
 .param v0={vdac+0.4/7} v1={vdac+0.2/7} v2={vdac-0.2/7} v3={vdac+0.45/7}
@@ -25,42 +18,7 @@ vdiff vdiff 0 pwl(0 {v0}
 + {tstart+5*tframe-10n} {v0} {tstart+5*tframe-9n} {v1}
 + {tstart+6*tframe-10n} {v1} {tstart+6*tframe-9n} {v2}
 + {tstart+7*tframe-10n} {v2} {tstart+7*tframe-9n} {v3})
-vcmin cm_src 0 pwl(0 0 {tramp} 0.9)
-bsigp sigp 0 v = v(cm_src) + v(vdiff)/2
-bsign sign 0 v = v(cm_src) - v(vdiff)/2
-rsigp sigp vinp 50
-rsign sign vinn 50
-
-* Phases, 100 ps edges, one frame a period
-vtrk1 trk1 0 pulse(0 {vddd} {tstart} 100p 100p 25n {tframe})
-vdmy dmy 0 pulse(0 {vddd} {tstart+30n} 100p 100p {tamp+100n-30n} {tframe})
-vamp amp 0 pulse(0 {vddd} {tstart+tamp} 100p 100p 100n {tframe})
-vrst rst 0 pulse({vddd} 0 {tstart+tamp} 100p 100p 100n {tframe})
-vtrk2 trk2 0 pulse(0 {vddd} {tstart+tamp} 100p 100p {100n-1n} {tframe})
-vb15 b15 0 pwl(0 0 {tramp} {vddd})
-vb14 b14 0 0
-vb13 b13 0 0
-vb12 b12 0 0
-vb11 b11 0 0
-vb10 b10 0 0
-vclk1 clk1 0 0
-vclk2 clk2 0 0
-vb2 b2x 0 0
-
-* Stage 1 and the OTA
-xarray xp xn pb5 pb4 pb3 pb2 pb1 pb0 pbd pbf nb5 nb4 nb3 nb2 nb1 nb0 nbd nbf 0 cdac1_array
-xswitch vinp vinn vref vcm_in xp xn voutp voutn
-+ pb5 pb4 pb3 pb2 pb1 pb0 pbd pbf nb5 nb4 nb3 nb2 nb1 nb0 nbd nbf
-+ trk1 b15 b14 b13 b12 b11 b10 dmy amp vdda 0 cdac1_switch
-xcomp1 xn xp clk1 cmp1 cmp1_b vdda 0 comp1
-xota xn xp voutp voutn vref ibias vcm_in rst vdda 0 ota
-
-* Stage 2 as the OTA's load, tracking during amplification
-xdac2 voutp voutn vref vcm_in topp topn trk2 b2x b2x b2x b2x b2x b2x b2x vdda 0 cdac2
-xcomp2 topn topp clk2 cmp2 cmp2_b vdda 0 comp2
-
-* KLU factors the 2000 internal nodes of the MIM cells three times faster.
-.options klu
+.include $ROOT/benches/residue_stage.sp
 
 .tran 1n {tstart+8*tframe}
 

@@ -10,34 +10,38 @@ from skorvi.measure import (MeasureError, bench_log, as_codes, code_shift, index
                             read_figures)
 
 INPUTS = 8
+SETS = 3
 VALID_LEVEL_V = 0.5
 SAME_INPUT_V = 1e-6
 
 
 def ripple_figures(text, count=INPUTS):
+    """Return the codes on the corner's supply, after the DC step and under ripple."""
     figures = read_figures(text)
-    inputs = indexed(figures, "vin", 2 * count)
-    codes = as_codes(indexed(figures, "code", 2 * count))
-    valids = indexed(figures, "valid", 2 * count)
+    inputs = indexed(figures, "vin", SETS * count)
+    codes = as_codes(indexed(figures, "code", SETS * count))
+    valids = indexed(figures, "valid", SETS * count)
     for index, level in enumerate(valids):
         if level < VALID_LEVEL_V:
             raise MeasureError(f"code_{index} was read outside its valid strobe")
-    for index in range(count):
-        if abs(inputs[index] - inputs[index + count]) > SAME_INPUT_V:
-            raise MeasureError(f"vin_{index} and vin_{index + count} differ")
-    return codes[:count], codes[count:]
+    for index in range(count, SETS * count):
+        if abs(inputs[index] - inputs[index % count]) > SAME_INPUT_V:
+            raise MeasureError(f"vin_{index % count} and vin_{index} differ")
+    return codes[:count], codes[count:2 * count], codes[2 * count:]
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         text = bench_log(argv)
-        clean, rippled = ripple_figures(text)
+        clean, stepped, rippled = ripple_figures(text)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("without ripple: " + " ".join(str(code) for code in clean))
-    print("with ripple:    " + " ".join(str(code) for code in rippled))
+    print("on the corner's supply: " + " ".join(str(code) for code in clean))
+    print("after the DC step:      " + " ".join(str(code) for code in stepped))
+    print("with ripple:            " + " ".join(str(code) for code in rippled))
+    print(f"dc_step_shift_lsb = {code_shift(clean, stepped)}")
     print(f"code_shift_lsb = {code_shift(clean, rippled)}")
     return 0
 

@@ -31,12 +31,14 @@ xmcr vcp vcp ycr vdda sky130_fd_pr__pfet_01v8_lvt w=4.375 l=1 ad=1.269 as=1.269 
 xmnc vcp vbq vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA sink
 
 * vcm_in and nmos cascode bias: input-device replica on a resistor string
-xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four xmpv: 20 uA keeps vcm_in settling within a microsecond
-xra vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 21 uA: the sampling shift (0.38 to 0.41 V)
-xrb vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ input drain room plus the cascode's larger vgs
-xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ two input fingers at 20 uA: the pair's density
-xrt sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
-
+xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.9  $ eight xmpv: 40 uA halves the string's impedance and charges the decoupling in 0.2 us
+xra1 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 42 uA: the sampling shift (0.38 to 0.41 V)
+xra2 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra1: two halves of the string in parallel
+xrb1 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ input drain room plus the cascode's larger vgs
+xrb2 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
+xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=6.96 pd=40.32 ps=51.48  $ four input fingers at 40 uA: the pair's density
+xrt1 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
+xrt2 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
 * tail
 xmt1 s vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ ten units, fixed
 xmt2 s cmg vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ eight units, set by the CMFB
@@ -85,7 +87,17 @@ xtdnp csbn rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 rlnk cmc cmg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the CM-loop bench's break point
 
 * decoupling
-xdvcm vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: holds vcm_in through the top-plate switching
+* vcm_in's decoupling must outweigh the 4.2 pF of top plates that it meets
+* at each sampling, or the summing nodes' common mode keeps the last frame's
+* error and creeps over several conversions.
+xdvcm1 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 8 pF in eight 1 pF cells: a 30 % memory from frame to frame
+xdvcm2 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm3 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm4 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm5 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm6 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm7 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm8 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
 xdvcn vcn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: cascode gate against the drain swing
 xdvbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: tail bias against refresh kicks
 xdvcp vdda vcp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF to vdda: cascode gate follows the supply

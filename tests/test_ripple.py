@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -12,7 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 from skorvi.measure import MeasureError, code_shift, read_figures  # noqa: E402
 import ripple_post  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 CENTRES = [64, 192, 320, 448, 576, 704, 832, 960]
 
 
@@ -20,9 +20,9 @@ def centre_input(code):
     return (code + 0.5) * 1.6 / 1024 - 0.8
 
 
-def ripple_log(clean, rippled, inputs=None):
-    inputs = inputs or [centre_input(code) for code in CENTRES] * 2
-    codes = list(clean) + list(rippled)
+def ripple_log(clean, stepped, rippled, inputs=None):
+    inputs = inputs or [centre_input(code) for code in CENTRES] * 3
+    codes = list(clean) + list(stepped) + list(rippled)
     lines = ["Circuit: ripple", ""]
     lines += [f"vin_{index} = {vin:.9e}" for index, vin in enumerate(inputs)]
     lines += [f"code_{index} = {code:.6e}" for index, code in enumerate(codes)]
@@ -47,35 +47,53 @@ class CodeShift(unittest.TestCase):
 
 
 class RipplePost(unittest.TestCase):
-    def run_post(self, path):
-        return subprocess.run([sys.executable, str(ROOT / "benches" / "ripple_post.py"),
-                               str(path)], capture_output=True, text=True)
+    def run_post(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text(text)
+            return subprocess.run([sys.executable, str(ROOT / "benches" / "ripple_post.py"),
+                                   str(path)], capture_output=True, text=True)
 
     def test_shift_found(self):
-        print("ripple post script finds a shift of two")
+        print("ripple post script finds a shift of two under ripple")
         rippled = list(CENTRES)
         rippled[5] -= 2
-        clean, shifted = ripple_post.ripple_figures(ripple_log(CENTRES, rippled))
+        clean, stepped, shifted = ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, rippled))
         self.assertEqual(code_shift(clean, shifted), 2)
+        self.assertEqual(code_shift(clean, stepped), 0)
 
-    def test_prints_the_figure(self):
-        print("ripple post script prints code_shift_lsb")
-        result = self.run_post(CASES / "ripple_one_lsb.log")
+    def test_sets_not_swapped(self):
+        print("ripple post script keeps the DC step and the ripple apart")
+        stepped = list(CENTRES)
+        stepped[0] += 3
+        rippled = list(CENTRES)
+        rippled[7] -= 1
+        result = self.run_post(ripple_log(CENTRES, stepped, rippled))
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(read_figures(result.stdout)["code_shift_lsb"], 1.0)
+        figures = read_figures(result.stdout)
+        self.assertEqual(figures["dc_step_shift_lsb"], 3.0)
+        self.assertEqual(figures["code_shift_lsb"], 1.0)
 
     def test_different_inputs_fail(self):
-        print("ripple post script, inputs that differ between halves")
-        inputs = [centre_input(code) for code in CENTRES] * 2
-        inputs[9] += 1e-3
+        print("ripple post script, inputs that differ between sets")
+        inputs = [centre_input(code) for code in CENTRES] * 3
+        inputs[17] += 1e-3
         with self.assertRaises(MeasureError):
-            ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, inputs))
+            ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, CENTRES, inputs))
 
     def test_missing_code_fails(self):
         print("ripple post script, missing code")
-        result = self.run_post(CASES / "ripple_missing_code.log")
+        text = ripple_log(CENTRES, CENTRES, CENTRES)
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("code_20 "))
+        result = self.run_post(text)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("code_shift_lsb", result.stdout)
+
+    def test_invalid_strobe_fails(self):
+        print("ripple post script, code read outside its strobe")
+        text = ripple_log(CENTRES, CENTRES, CENTRES).replace("valid_12 = 1.8", "valid_12 = 0.0")
+        result = self.run_post(text)
+        self.assertNotEqual(result.returncode, 0)
 
 
 if __name__ == "__main__":
