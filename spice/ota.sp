@@ -19,8 +19,8 @@ xoa3 oam oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xoa4 oao oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoa3
 xmpv vfb oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA pass device, unit of the string source
 xrv vfb vssa vssa sky130_fd_pr__res_high_po_0p35 l=147  $ 0.8 V / 160 kohm = 5 uA, same sheet as the string
-xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF Miller cap: loop crossover 2 to 3 MHz, 61 to 71 degrees of margin
-xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm in series: moves the Miller cap's right-half-plane zero out
+xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF Miller cap: loop crossover 2 to 4 MHz
+xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=16  $ 18 kohm in series: a left-half-plane zero near 9 MHz, 63 to 76 degrees of margin at the four corners
 rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the bias-loop bench's break point
 
 * pmos cascode bias: cascode replica a fixed drop below vdda
