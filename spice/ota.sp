@@ -19,8 +19,8 @@ xoa3 oam oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xoa4 oao oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoa3
 xmpv vfb oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA pass device, unit of the string source
 xrv vfb vssa vssa sky130_fd_pr__res_high_po_0p35 l=147  $ 0.8 V / 160 kohm = 5 uA, same sheet as the string
-xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF Miller cap: loop crossover 2 to 4 MHz
-xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=16  $ 18 kohm in series: a left-half-plane zero near 9 MHz, 63 to 76 degrees of margin at the four corners
+xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2  $ 1.5 pF Miller cap: loop crossover 1.2 to 2.4 MHz
+xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=24  $ 27 kohm in series: a left-half-plane zero near 4 MHz, 68 to 83 degrees of margin at the four corners
 rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the bias-loop bench's break point
 
 * pmos cascode bias: cascode replica a fixed drop below vdda
@@ -31,14 +31,20 @@ xmcr vcp vcp ycr vdda sky130_fd_pr__pfet_01v8_lvt w=4.375 l=1 ad=1.269 as=1.269 
 xmnc vcp vbq vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA sink
 
 * vcm_in and nmos cascode bias: input-device replica on a resistor string
-xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.9  $ eight xmpv: 40 uA halves the string's impedance and charges the decoupling in 0.2 us
-xra1 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 42 uA: the sampling shift (0.38 to 0.41 V)
-xra2 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra1: two halves of the string in parallel
+xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ sixteen xmpv, 80 uA: the string's 7 kohm and the decoupling settle within a frame
+xra1 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 84 uA: the sampling shift (0.38 to 0.41 V)
+xra2 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra1: four quarters of the string in parallel
+xra3 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra2
+xra4 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra2
 xrb1 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ input drain room plus the cascode's larger vgs
 xrb2 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
-xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=6.96 pd=40.32 ps=51.48  $ four input fingers at 40 uA: the pair's density
+xrb3 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
+xrb4 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
+xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ a copy of one side of the pair at 80 uA, its own density
 xrt1 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
 xrt2 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
+xrt3 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
+xrt4 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
 * tail
 xmt1 s vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ ten units, fixed
 xmt2 s cmg vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ eight units, set by the CMFB
@@ -87,17 +93,11 @@ xtdnp csbn rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 rlnk cmc cmg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the CM-loop bench's break point
 
 * decoupling
-* vcm_in's decoupling must outweigh the 4.2 pF of top plates that it meets
-* at each sampling, or the summing nodes' common mode keeps the last frame's
-* error and creeps over several conversions.
-xdvcm1 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 8 pF in eight 1 pF cells: a 30 % memory from frame to frame
+* vcm_in meets 4.2 pF of stage-1 top plates at every sampling. Unless it
+* recovers within the frame, the summing nodes keep part of the last frame's
+* error and their common mode creeps over many conversions after start-up.
+xdvcm1 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 2 pF in two 1 pF cells: with the string's 7 kohm, 14 ns
 xdvcm2 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm3 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm4 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm5 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm6 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm7 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
-xdvcm8 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
 xdvcn vcn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: cascode gate against the drain swing
 xdvbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: tail bias against refresh kicks
 xdvcp vdda vcp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF to vdda: cascode gate follows the supply
