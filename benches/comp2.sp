@@ -1,320 +1,290 @@
-Stage-2 comparator bench
+Stage-2 comparator on the stage-2 DAC, last decision after a kicked search
 
-* input common mode and top-plate capacitance
-.param vcm=0.75 cs=0.3p rbias=10meg
-* supply ramp end, first strobe, clock period
-.param tr=2n tclk=4n tper=8.3333n
+* Search A ends on code 39 after a high decision, search B on code 89 after a
+* low one. Each runs with the logic's frame timing: the top plates sample on
+* the falling edge of trk2, comp2 strobes one cycle later and every cycle
+* after, and each trial follows on the falling edge of its strobe.
+.param T=8.333333n ta={2*T} tb={12*T} tend={19.5*T+0.3n}
 
-* supply, ramped from zero
-vsup vsup 0 pwl(0 0 {tr} {vdd})
-rsup vsup vdda 0.5
-vlog vlog 0 pwl(0 0 {tr} {vdd})
+* Supply, reference and bias current
+vsup sup 0 {vdd}
+rsup sup vdda 0.5
+vrs nref 0 0.8
+rref nref vref 10
+iibias 0 ibias 10u
 
-* clock: two strobes with 100 ps edges through a logic inverter, the second held
-vck0 ck0 0 pwl(0 {vdd} {tclk} {vdd} {tclk+0.1n} 0 {tclk+tper/2} 0 {tclk+tper/2+0.1n} {vdd}
-+ {tclk+tper} {vdd} {tclk+tper+0.1n} 0)
-xdn clk ck0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xdp clk ck0 vlog vlog sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Solver
+* KLU needs a DC path at every node, and the OTA's CMFB node has none,
+* so every node gets 1 Tohm to ground.
+.options klu rshunt=1e12
 
-* inputs: top plates biased through 10 Mohm, DAC bottom plates driven through 100 ohm
-* the preset step st moves the bottom plates before the first strobe and back after it
-vbp bp 0 dc {vcm}
-vbn bn 0 dc {vcm}
-rbp bp inp {rbias}
-rbn bn inn {rbias}
-csp inp botp {cs}
-csn inn botn {cs}
-vst st 0 pwl(0 0 3.4n 0 3.5n 1 11n 1 11.1n 0)
-ebp botp0 0 st 0 0
-ebn botn0 0 st 0 0
-rbotp botp0 botp 100
-rbotn botn0 botn 100
+* vcm_in from the OTA's bias network, OTA in reset
+* Its inputs sit at vref, near the summing-node level.
+xota nref nref ota_p ota_n vref ibias vcm_in vdda vdda 0 ota
 
-xdut inp inn clk outp outn vdda 0 comp2
+* OTA outputs in amplification: 200 ohm closed-loop output resistance
+* sel hands over from the residue of search A to that of search B while
+* trk2 is high between them. The control block sets va and vb.
+va va 0 0
+vb vb 0 0
+vsel sel 0 pwl(0 1 {ta+8.2*T} 1 {ta+8.2*T+1n} 0)
+bop sop 0 v = v(nref) + 0.5*(v(sel)*v(va) + (1 - v(sel))*v(vb))
+bon son 0 v = v(nref) - 0.5*(v(sel)*v(va) + (1 - v(sel))*v(vb))
+rop sop voutp 200
+ron son voutn 200
 
-* logic input loads
-xlpn lp outp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlpp lp outp vlog vlog sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnn ln outn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlnp ln outn vlog vlog sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Logic outputs with 100 ps edges, as from the bridges
+vb6 b6 0 pwl(
++ 0 {vddd} 29.167n {vddd} 29.267n {0} 87.500n {0}
++ 87.600n {vddd}
++ )
+vb5 b5 0 pwl(
++ 0 {0} 29.167n {0} 29.267n {vddd} 87.500n {vddd}
++ 87.600n {0} 112.500n {0} 112.600n {vddd} 120.833n {vddd}
++ 120.933n {0}
++ )
+vb4 b4 0 pwl(
++ 0 {0} 37.500n {0} 37.600n {vddd} 45.833n {vddd}
++ 45.933n {0} 120.833n {0} 120.933n {vddd}
++ )
+vb3 b3 0 pwl(
++ 0 {0} 45.833n {0} 45.933n {vddd} 54.167n {vddd}
++ 54.267n {0} 129.167n {0} 129.267n {vddd}
++ )
+vb2 b2 0 pwl(
++ 0 {0} 54.167n {0} 54.267n {vddd} 87.500n {vddd}
++ 87.600n {0} 137.500n {0} 137.600n {vddd} 145.833n {vddd}
++ 145.933n {0}
++ )
+vb1 b1 0 pwl(
++ 0 {0} 62.500n {0} 62.600n {vddd} 87.500n {vddd}
++ 87.600n {0} 145.833n {0} 145.933n {vddd} 154.167n {vddd}
++ 154.267n {0}
++ )
+vb0 b0 0 pwl(
++ 0 {0} 70.833n {0} 70.933n {vddd} 87.500n {vddd}
++ 87.600n {0} 154.167n {0} 154.267n {vddd}
++ )
+vtrk trk2 0 pwl(
++ 0 {vddd} 16.667n {vddd} 16.767n {0} 83.333n {0}
++ 83.433n {vddd} 100.000n {vddd} 100.100n {0}
++ )
+vclk clk2 0 pwl(
++ 0 {0} 25.000n {0} 25.100n {vddd} 29.167n {vddd}
++ 29.267n {0} 33.333n {0} 33.433n {vddd} 37.500n {vddd}
++ 37.600n {0} 41.667n {0} 41.767n {vddd} 45.833n {vddd}
++ 45.933n {0} 50.000n {0} 50.100n {vddd} 54.167n {vddd}
++ 54.267n {0} 58.333n {0} 58.433n {vddd} 62.500n {vddd}
++ 62.600n {0} 66.667n {0} 66.767n {vddd} 70.833n {vddd}
++ 70.933n {0} 75.000n {0} 75.100n {vddd} 79.167n {vddd}
++ 79.267n {0} 108.333n {0} 108.433n {vddd} 112.500n {vddd}
++ 112.600n {0} 116.667n {0} 116.767n {vddd} 120.833n {vddd}
++ 120.933n {0} 125.000n {0} 125.100n {vddd} 129.167n {vddd}
++ 129.267n {0} 133.333n {0} 133.433n {vddd} 137.500n {vddd}
++ 137.600n {0} 141.667n {0} 141.767n {vddd} 145.833n {vddd}
++ 145.933n {0} 150.000n {0} 150.100n {vddd} 154.167n {vddd}
++ 154.267n {0} 158.333n {0} 158.433n {vddd} 162.500n {vddd}
++ 162.600n {0}
++ )
 
-* noise copy: clock held high, pair drains held 0.2 V below the supply,
-* output is the differential drain current through the holding sources
-vnzs nzs 0 {vdd}
-vnzi nzi 0 dc 0 ac 1
-enzp nzp nzc nzi 0 0.5
-enzn nzn nzc nzi 0 -0.5
-vnzc nzc 0 {vcm}
-xnz nzp nzn nzs nzop nzon nzs 0 comp2
-vpinp nzd xnz.dp 0
-vpinn nzd xnz.dn 0
-vnzd nzd 0 {vdd-0.2}
-hnz nzo 0 poly(2) vpinp vpinn 0 1k -1k
+xdac voutp voutn vref vcm_in topp topn trk2 b6 b5 b4 b3 b2 b1 b0 vdda 0 cdac2
+xdut topn topp clk2 cmp2 cmp2_b vdda 0 comp2
+
+* Logic input loads
+xlpn lp cmp2 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlpp lp cmp2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnn ln cmp2_b 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlnp ln cmp2_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
 option noinit
-* results pass from each run's plot to the constants plot as strings; a failed
-* measure leaves its string empty, the let fails and the sentinel set before it stays
+save topp topn cmp2 sup
+* results pass from each run's plot to the constants plot as strings; a
+* failed measure leaves its sentinel in place and counts as a failure
 setplot const
-let vh = 0.5*@vnzs[dc]
-let vcm = @vnzc[dc]
+let t = 8.333333e-9
+let lsb2 = 7*0.8/512
 let bad = 0
+let path_errors = 0
 
-* bias correction
-* the supply ramp couples into the floating inputs, so the bias moves
-* until the inputs sit at vcm just before the first strobe
-let vcmb = vcm
-repeat 3
-  alter vbp dc = $&vcmb
-  alter vbn dc = $&vcmb
-  tran 10p 4n
-  meas tran vcs find v(inp) at=3.95n > /dev/null
-  set s_vcs = "$&vcs"
+* searches and the decisions that they expect before their last one
+compose code_a values 64 32 48 40 36 38 39
+compose code_b values 64 96 80 88 92 90 89
+compose want values 0 1 0 0 1 1 1 0 1 1 0 0
+let ca = (code_a[6] - 64)*lsb2
+let cb = (code_b[6] - 64)*lsb2
+
+* bisection of each last decision
+* The input stays within 0.9 of a step of the last trial level, so the
+* earlier trials keep their expected decisions.
+let w = 0.9*lsb2
+let lo = -w*unitvec(2)
+let hi = w*unitvec(2)
+let dlo = 0*unitvec(2)
+let dhi = 0*unitvec(2)
+let seen_lo = 0*unitvec(2)
+let seen_hi = 0*unitvec(2)
+let wrong_max = 0
+let step = 0
+let vcm_top = 0
+let kick_dm = 0
+let kick_cm = 0
+
+let iter = 0
+while iter < 5
+  let oa = 0.5*(lo[0] + hi[0])
+  let ob = 0.5*(lo[1] + hi[1])
+  let vav = ca + oa
+  let vbv = cb + ob
+  alter va dc = $&vav
+  alter vb dc = $&vbv
+  tran 20p 162.8n 0 0.5n
+
+  * top plates 20 ps before each strobe, decision at its falling edge
+  let n = length(time)
+  let vh = 0.5*v(sup)[0]
+  let vd = v(topn) - v(topp)
+  let vc = 0.5*(v(topn) + v(topp))
+  let pre = vector(14)
+  let q = vector(14)
+  let kd = 0
+  let kc = 0
+  let j = 0
+  while j < 14
+    let ts = 2*t + t*(j + 1) + 3*t*floor(j/7)
+    let k = floor(mean(time le ts - 20e-12)*n + 0.5) - 1
+    let pre[j] = vd[k] + (vd[k+1] - vd[k])*(ts - 20e-12 - time[k])/(time[k+1] - time[k])
+    let k2 = floor(mean(time le ts + 0.5*t)*n + 0.5) - 1
+    let q[j] = v(cmp2)[k2] gt vh
+    let kcj = vecmax(abs(vc[k+1,k2] - vc[k]))
+    if kcj gt kc
+      let kc = kcj
+    end
+    if (j eq 6) or (j eq 13)
+      let kdj = vecmax(abs(vd[k+1,k2] - pre[j]))
+      if kdj gt kd
+        let kd = kdj
+      end
+    end
+    if j eq 0
+      let vc0 = vc[k]
+    end
+    let j = j + 1
+  end
+  let pe = 0
+  let pem = 0
+  let j = 0
+  while j < 12
+    let jq = j + floor(j/6)
+    if q[jq] ne want[j]
+      let pe = pe + 1
+      if abs(pre[jq]) gt pem
+        let pem = abs(pre[jq])
+      end
+    end
+    let j = j + 1
+  end
+  let qa = q[6]
+  let qb = q[13]
+  let da = pre[6]
+  let db = pre[13]
+  let st = 0.5*(abs(pre[0] - pre[6]) + abs(pre[7] - pre[13]))/25
+  set s_r = ( $&pe $&qa $&qb $&da $&db $&st $&vc0 $&kd $&kc $&pem )
   setplot const
-  let vcs = vcm
-  let vcs = $s_vcs
-  let vcmb = vcmb + vcm - vcs
+  let r = vector(10)
+  let r[0] = -1
+  let i = 0
+  foreach rv $s_r
+    let r[i] = $rv
+    let i = i + 1
+  end
   destroy all
-end
-echo "bias $&vcmb V for $&vcm V at the strobe"
-
-* coarse offset: one strobe after power-up
-* the output latch powers up undecided, which shifts this first decision by up to 2 mV
-let lo = -64.1m
-let hi = 63.9m
-repeat 12
-  let vt = (lo+hi)/2
-  let vpv = vcmb + vt/2
-  let vnv = vcmb - vt/2
-  alter vbp dc = $&vpv
-  alter vbn dc = $&vnv
-  tran 10p 8n
-  meas tran op1 find v(outp) at=7.9n > /dev/null
-  set s_op1 = "$&op1"
-  setplot const
-  let op1 = -1
-  let op1 = $s_op1
-  if op1 lt -0.5
+  if (i ne 10) or (r[0] lt 0)
+    echo "run $&iter: measure failed"
     let bad = bad + 1
-  end
-  if op1 gt vh
-    let hi = vt
   else
-    let lo = vt
+    let path_errors = path_errors + r[0]
+    if r[9] gt wrong_max
+      let wrong_max = r[9]
+    end
+    let ra = r[3]
+    let rb = r[4]
+    let rqa = r[1]
+    let rqb = r[2]
+    echo "run $&iter: A at $&oa V from its last trial, $&ra V at the top plates, decided $&rqa"
+    echo "run $&iter: B at $&ob V from its last trial, $&rb V at the top plates, decided $&rqb"
+    if r[1] gt 0.5
+      let hi[0] = oa
+      let dhi[0] = r[3]
+      let seen_hi[0] = 1
+    else
+      let lo[0] = oa
+      let dlo[0] = r[3]
+      let seen_lo[0] = 1
+    end
+    if r[2] gt 0.5
+      let hi[1] = ob
+      let dhi[1] = r[4]
+      let seen_hi[1] = 1
+    else
+      let lo[1] = ob
+      let dlo[1] = r[4]
+      let seen_lo[1] = 1
+    end
+    let step = r[5]
+    let vcm_top = r[6]
+    if r[7] gt kick_dm
+      let kick_dm = r[7]
+    end
+    if r[8] gt kick_cm
+      let kick_cm = r[8]
+    end
   end
-  destroy all
+  let iter = iter + 1
 end
-let off0 = (lo+hi)/2
-echo "coarse offset $&off0 V"
-
-* trip point after a low decision: 10 mV preset below, then the strobe under test
-alter @ebp[gain] = -5m
-alter @ebn[gain] = 5m
-let lo = off0 - 5m
-let hi = off0 + 5m
-repeat 11
-  let vt = (lo+hi)/2
-  let vpv = vcmb + vt/2
-  let vnv = vcmb - vt/2
-  alter vbp dc = $&vpv
-  alter vbn dc = $&vnv
-  tran 10p 16.3n
-  meas tran pre find v(outp) at=12.2n > /dev/null
-  meas tran fin find v(outp) at=16.2n > /dev/null
-  set s_pre = "$&pre"
-  set s_fin = "$&fin"
-  setplot const
-  let pre = 2*vh
-  let fin = -1
-  let pre = $s_pre
-  let fin = $s_fin
-  if (pre gt vh) or (fin lt -0.5)
-    let bad = bad + 1
-  end
-  if fin gt vh
-    let hi = vt
-  else
-    let lo = vt
-  end
-  destroy all
-end
-let tripn = (lo+hi)/2
-
-* trip point after a high decision: 10 mV preset above
-alter @ebp[gain] = 5m
-alter @ebn[gain] = -5m
-let lo = off0 - 5m
-let hi = off0 + 5m
-repeat 11
-  let vt = (lo+hi)/2
-  let vpv = vcmb + vt/2
-  let vnv = vcmb - vt/2
-  alter vbp dc = $&vpv
-  alter vbn dc = $&vnv
-  tran 10p 16.3n
-  meas tran pre find v(outn) at=12.2n > /dev/null
-  meas tran fin find v(outn) at=16.2n > /dev/null
-  set s_pre = "$&pre"
-  set s_fin = "$&fin"
-  setplot const
-  let pre = 2*vh
-  let fin = -1
-  let pre = $s_pre
-  let fin = $s_fin
-  if (pre gt vh) or (fin lt -0.5)
-    let bad = bad + 1
-  end
-  if fin gt vh
-    let lo = vt
-  else
-    let hi = vt
-  end
-  destroy all
-end
-let tripp = (lo+hi)/2
-echo "trip points $&tripn V after a low decision, $&tripp V after a high one"
-if (abs(tripn-off0) gt 4.9m) or (abs(tripp-off0) gt 4.9m)
-  echo "trip point search hit its 5 mV window"
-  let bad = bad + 1
-end
-
-* decision time, outp rising; kickback, integration time and energy
-let vpv = vcmb + (tripn+0.1m)/2
-let vnv = vcmb - (tripn+0.1m)/2
-alter vbp dc = $&vpv
-alter vbn dc = $&vnv
-alter @ebp[gain] = -5m
-alter @ebn[gain] = 5m
-tran 10p 16.3n
-let vdi = v(inp)-v(inn)
-let vci = 0.5*(v(inp)+v(inn))
-let vdpn = 0.5*(v(xdut.dp)+v(xdut.dn))
-let vti = 2*vh - 0.4
-meas tran tdp trig v(clk) val=$&vh rise=1 td=11n targ v(outp) val=$&vh rise=1 td=11n > /dev/null
-meas tran tint trig v(clk) val=$&vh rise=1 td=11n targ vdpn val=$&vti fall=1 td=11n > /dev/null
-meas tran vd0 find vdi at=3.95n > /dev/null
-meas tran vdmax max vdi from=4n to=8.9n > /dev/null
-meas tran vdmin min vdi from=4n to=8.9n > /dev/null
-meas tran vdres find vdi at=10.95n > /dev/null
-meas tran vc0 find vci at=3.95n > /dev/null
-meas tran vcmax max vci from=4n to=8.9n > /dev/null
-meas tran vcmin min vci from=4n to=8.9n > /dev/null
-meas tran vd2 find vdi at=12.3n > /dev/null
-meas tran vd2max max vdi from=12.33n to=16.2n > /dev/null
-meas tran vd2min min vdi from=12.33n to=16.2n > /dev/null
-meas tran q1 integ i(vsup) from=3.9n to=12.2n > /dev/null
-let vbd = v(botp)-v(botn)
-meas tran vb1 find vbd at=3.35n > /dev/null
-meas tran vb2 find vbd at=3.95n > /dev/null
-meas tran vd1 find vdi at=3.35n > /dev/null
-set s_tdp = "$&tdp"
-set s_tint = "$&tint"
-set s_k = ( $&vd0 $&vdmax $&vdmin $&vdres $&vc0 $&vcmax $&vcmin $&vd2 $&vd2max $&vd2min $&q1 $&vb1 $&vb2 $&vd1 )
-setplot const
-let tdp = -1
-let tint = -1
-let tdp = $s_tdp
-let tint = $s_tint
-let k = vector(14)
-let j = 0
-foreach kv $s_k
-  let k[j] = $kv
-  let j = j + 1
-end
-if j ne 14
-  echo "kickback or energy measure failed"
-  let bad = bad + 1
-end
-destroy all
-
-* decision time, outn rising; then the clock is held high for the static current
-let vpv = vcmb + (tripp-0.1m)/2
-let vnv = vcmb - (tripp-0.1m)/2
-alter vbp dc = $&vpv
-alter vbn dc = $&vnv
-alter @ebp[gain] = 5m
-alter @ebn[gain] = -5m
-tran 10p 30n
-meas tran tdn trig v(clk) val=$&vh rise=1 td=11n targ v(outn) val=$&vh rise=1 td=11n > /dev/null
-meas tran iq avg i(vsup) from=25n to=30n > /dev/null
-set s_tdn = "$&tdn"
-set s_iq = "$&iq"
-setplot const
-let tdn = -1
-let iq = 1
-let tdn = $s_tdn
-let iq = $s_iq
-destroy all
-
-* noise of the integration phase: held-drain copy, integrator window of length tint
-noise v(nzo) vnzi dec 50 1k 100g
-setplot previous
-let f = frequency
-let n = length(f)
-let x = pi*f*$s_tint
-let s = inoise_spectrum^2*(sin(x)/x)^2
-let sm = 0.5*(s[1,n-1] + s[0,n-2])*(f[1,n-1] - f[0,n-2])
-let vn2 = mean(sm)*(n-1)
-set s_vn2 = "$&vn2"
-setplot const
-let vn2 = -1
-let vn2 = $s_vn2
-destroy all
 
 * figures
-let offset_mv = 0.5e3*(tripn+tripp)
-let hysteresis_mv = 1e3*(tripp-tripn)
-echo "offset_mv = $&offset_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
-if (tdp gt 0) and (tdn gt 0)
-  let delay_ns = 1e9*tdp
-  if tdn gt tdp
-    let delay_ns = 1e9*tdn
+* A trip point that the window does not bracket is taken as the last
+* top-plate difference decided the wrong way, a lower bound on its size.
+* So is any earlier decision of a search that went the wrong way.
+let trip = vector(2)
+let j = 0
+while j < 2
+  if seen_lo[j] and seen_hi[j]
+    let trip[j] = 0.5*(dlo[j] + dhi[j])
+  else
+    echo "the window does not bracket the trip point of search $&j"
+    if seen_lo[j]
+      let trip[j] = dlo[j]
+    else
+      let trip[j] = dhi[j]
+    end
   end
-  echo "delay_ns = $&delay_ns"
-else
-  echo "decision-time measure failed"
+  let j = j + 1
 end
-if j eq 14
-  let kd = abs(k[1]-k[0])
-  if abs(k[2]-k[0]) gt kd
-    let kd = abs(k[2]-k[0])
+let trip_a_mv = 1e3*trip[0]
+let trip_b_mv = 1e3*trip[1]
+let step_mv = 1e3*step
+let kick_dm_mv = 1e3*kick_dm
+let kick_cm_mv = 1e3*kick_cm
+echo "trip_a_mv = $&trip_a_mv"
+echo "trip_b_mv = $&trip_b_mv"
+echo "step_mv = $&step_mv"
+echo "kick_dm_mv = $&kick_dm_mv"
+echo "kick_cm_mv = $&kick_cm_mv"
+echo "vcm_top = $&vcm_top"
+echo "path_errors = $&path_errors"
+if (bad eq 0) and (step gt 0)
+  let worst = abs(trip_a_mv)
+  if abs(trip_b_mv) gt worst
+    let worst = abs(trip_b_mv)
   end
-  if abs(k[8]-k[7]) gt kd
-    let kd = abs(k[8]-k[7])
+  if 1e3*wrong_max gt worst
+    let worst = 1e3*wrong_max
   end
-  if abs(k[9]-k[7]) gt kd
-    let kd = abs(k[9]-k[7])
-  end
-  let kc = abs(k[5]-k[4])
-  if abs(k[6]-k[4]) gt kc
-    let kc = abs(k[6]-k[4])
-  end
-  let kickback_mv = 1e3*kd
-  let kick_cm_mv = 1e3*kc
-  let kick_residual_uv = 1e6*(k[3]-k[0])
-  let vcm_strobe = k[4]
-  let energy_pj = -1e12*k[10]*2*vh
-  let cin_ff = 1e15*@csp[capacitance]*((k[12]-k[11])/(k[0]-k[13]) - 1)
-  echo "kickback_mv = $&kickback_mv"
-  echo "kick_cm_mv = $&kick_cm_mv"
-  echo "kick_residual_uv = $&kick_residual_uv"
-  echo "vcm_strobe = $&vcm_strobe"
-  echo "energy_pj = $&energy_pj"
-  echo "cin_ff = $&cin_ff"
-end
-if (tint gt 0) and (vn2 gt 0)
-  let tint_ps = 1e12*tint
-  let noise_uv = 1e6*sqrt(vn2)
-  echo "tint_ps = $&tint_ps"
-  echo "noise_uv = $&noise_uv"
-else
-  echo "noise estimate failed"
-end
-if iq lt 0.5
-  let static_na = -1e9*iq
-  echo "static_na = $&static_na"
+  let resolve_steps = worst/step_mv
+  echo "resolve_steps = $&resolve_steps"
 end
 echo "failed_checks = $&bad"
 .endc

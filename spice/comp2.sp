@@ -11,15 +11,12 @@ xci2p ck ckb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * tail
 xmt tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: tail node under 35 mV at full pair current
 
-* input pair, three 7/0.5 fingers a side, each its own mismatch draw;
-* fewer than comp1: their gate charge kicks the 0.3 pF top plates down
-* L = 0.5 um drives as much per um as L = 1 um at Vgs = 0.6 V, ss_cold, with half the gate charge
-xm1a dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
-xm1b dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
-xm1c dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
-xm2a dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
-xm2b dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
-xm2c dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ WL = 10.5 um2 a side, pair sigma dVth = 2.4 mV
+* input pair, one 1/0.15 device a side
+* Its gate charge kicks the top plates (under 0.1 pF) when the tail turns on.
+* At ss_cold the bottom-plate switches of the two plates differ with the code,
+* so part of that kick is differential; the pair is kept small for it.
+xm1a dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.15 um2: 9 mV common-mode kick at ss_cold; offset only shifts every code alike
+xm2a dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1a
 
 * cross-coupled latch
 xm3 ap an dp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V; 1 um keeps its offset share small
