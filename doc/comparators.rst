@@ -5,7 +5,8 @@ The converter has two dynamic comparators. ``comp1`` (``spice/comp1.sp``)
 decides the six stage-1 bits on the summing nodes ``xp``/``xn``; ``comp2``
 (``spice/comp2.sp``) decides the seven stage-2 bits on the stage-2 top
 plates. Both are the same StrongARM latch with an output latch; they differ
-only in the number of input-pair fingers.
+only in their input pair. comp1's pair is sized for offset, comp2's for the
+kick that it gives the small stage-2 top plates.
 
 Design
 ------
@@ -30,16 +31,19 @@ latch is undecided until the first strobe.
 
 **Sizes.**
 
-- Input pair: ``comp1`` has four 7/0.5 fingers a side (WL 14 um2, pair sigma
-  dVth 2.1 mV from the kit's 5.456 mV um), ``comp2`` three (10.5 um2,
-  2.4 mV). Every finger is its own instance, so it draws its own mismatch.
-  L 0.5 um drives as much per um as L 1 um at Vgs 0.6 V and ss_cold, with half
-  the gate charge; the kit's lvt threshold at ss_cold is 0.60 V at L 0.5,
-  0.56 V at L 1 and 0.65 V at L 0.15. ``comp2`` has fewer fingers because the
-  pair's gate charge pulls its 0.3 pF inputs down when the tail turns on, and
-  near threshold every millivolt lost costs pair current: an early version
-  decided in 2.18 ns with two fingers and 2.24 ns with three (0.60 V,
-  ss_cold). Three give it the offset margin.
+- Input pair, ``comp1``: four 7/0.5 fingers a side (WL 14 um2, pair sigma
+  dVth 2.1 mV from the kit's 5.456 mV um). Every finger is its own instance,
+  so it draws its own mismatch. L 0.5 um drives as much per um as L 1 um at
+  Vgs 0.6 V and ss_cold, with half the gate charge; the kit's lvt threshold at
+  ss_cold is 0.60 V at L 0.5, 0.56 V at L 1 and 0.65 V at L 0.15.
+- Input pair, ``comp2``: one 1/0.15 device a side (0.15 um2, pair sigma
+  dVth about 20 mV). When the tail turns on, the pair's channel charge is
+  drawn from the top plates, and at ss_cold the two plates' bottom-plate
+  switches differ with the code, so part of that kick is differential (see
+  the failure note on the code-dependent kick). Its offset shifts every code
+  alike while stage 2 stays in its range, so the pair is sized for the kick
+  and the noise, not for offset. Three 7/0.5 fingers a side kicked the plates
+  by 239 mV in common mode at ss_cold; this pair kicks them by 8.6 mV.
 - Latch: lvt nmos 1/0.15 for headroom at 1.62 V, 1 um rather than minimum to
   trim its share of the offset. Pmos and all four reset devices are
   minimum (0.42/0.15): the weak pair at low common mode has to remove every
@@ -57,12 +61,11 @@ latch is undecided until the first strobe.
 **Input common mode.** The pair's Vgs is the input common mode, so the
 decision time is set by how far the common mode sits above the lvt
 threshold. At ss_cold the 0.1 mV decision takes under 2 ns from 0.60 V
-(``comp1``) and 0.62 V (``comp2``) upwards; at 0.55 V ``comp1`` needs 3.75 ns
-and ``comp2`` does not decide within the clock-high phase. The OTA's bias
+(``comp1``) upwards; at 0.55 V ``comp1`` needs 3.75 ns. The OTA's bias
 network puts the summing nodes at 0.68 to 0.77 V (0.77 V at ss_cold; Residue
 OTA note, loop bench), where ``comp1`` decides in under 0.8 ns. ``comp2`` sees
-0.6 to 0.9 V whatever the corner, so its low end at ss_cold is the one figure
-short of its target (see the last section).
+the stage-2 top plates at 0.84 to 0.91 V before its first strobe
+(``vcm_top`` on ``benches/comp2.sp``, table below).
 
 Ports
 -----
@@ -92,8 +95,13 @@ Ports
 Benches
 -------
 
-``benches/comp1.sp`` and ``benches/comp2.sp`` are the same deck with 1.9 pF
-and 0.3 pF on each input. Each input is a capacitor whose other plate (the
+Capacitor benches
+~~~~~~~~~~~~~~~~~
+
+``benches/comp1.sp`` and ``benches/comp2_char.sp`` are the same deck with
+1.9 pF and 0.3 pF on each input. They characterise the cell and hold no row,
+so you run them by hand (``signoff sim signoff/skorvi.toml comp2_char
+--corner tt``). Each input is a capacitor whose other plate (the
 DAC bottom plates) is driven through 100 ohm, and whose top is biased through
 10 Mohm, so the inputs float during a decision as the real nodes do. The
 supply ramps from zero through 0.5 ohm; ``clk`` comes from a logic inverter
@@ -167,13 +175,159 @@ high rather than low.
 A run takes 50 to 58 s of CPU time with nominal devices; mismatch samples
 average 56 to 70 s.
 
+Because both inputs are driven through equal 100 ohm sources, these benches
+cannot show a kick that the real stage-2 DAC turns differential. The 0.3 pF
+of ``benches/comp2_char.sp`` is also three times the real top plate.
+
+comp2 on the stage-2 DAC
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/comp2.sp`` holds the row ``comp2_resolution``. comp2 sits on the
+real ``cdac2`` as in ``skorvi_analog`` (``inp`` on ``topn``). The OTA outputs
+come from sources through 200 ohm around vref, and ``vcm_in`` comes from the
+``ota`` itself, held in reset. ``trk2``, the bits and ``clk2`` have 100 ps
+edges at the logic's frame timing: the top plates sample on the falling edge
+of ``trk2``, comp2 strobes one cycle later and then every cycle, and each new
+trial is applied on the falling edge of its strobe. Each output drives a
+logic inverter.
+
+Every run holds two searches with planned trials. Search A runs
+64, 32, 48, 40, 36, 38 and ends on code 39 after a high decision; search B
+runs 64, 96, 80, 88, 92, 90 and ends on code 89 after a low one. The two
+codes put unlike sets of bits on vref, and 89 is where the staircase failed.
+The input of each search starts on its last trial level and moves by
+bisection, five runs in a window of 0.9 of a step on either side, so the six
+earlier trials keep their expected decisions. Each decision is read on the
+falling edge of its strobe, where the logic takes it.
+
+The figure is defined as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``trip_a_mv``, ``trip_b_mv``
+     - Top-plate difference ``v(topn) - v(topp)``, 20 ps before the last
+       strobe, at which the last decision changes: the mean of the closest
+       differences decided high and low
+   * - ``step_mv``
+     - One stage-2 step at the top plates: the change of that difference from
+       the first trial to the last, over the 25 codes between them, mean of
+       both searches
+   * - ``resolve_steps``
+     - The larger of ``|trip_a_mv|`` and ``|trip_b_mv|`` over ``step_mv``:
+       the smallest difference that comp2 decides the right way within half a
+       cycle, in steps. A trip point outside the window, or an earlier
+       decision that went the wrong way, counts with its own difference as a
+       lower bound.
+   * - ``path_errors``
+     - Earlier decisions, over all runs, that left the planned search
+   * - ``kick_dm_mv``
+     - Largest change of the top-plate difference during a last strobe
+   * - ``kick_cm_mv``
+     - Largest change of the top-plate common mode during any strobe
+   * - ``vcm_top``
+     - Top-plate common mode before the first strobe
+   * - ``failed_checks``
+     - Runs whose measures failed; ``resolve_steps`` is printed only when it
+       is 0
+
+A run takes 86 to 92 s of CPU time.
+
+comp1's offset
+~~~~~~~~~~~~~~
+
+``benches/comp1_offset.sp`` is the capacitor bench cut down to the offset, and
+holds the row ``comp1_offset`` with 20 mismatch samples at each corner. It
+corrects the bias once for the supply ramp, then bisects the trip point nine
+times in a +/-25.6 mV window, each run with a 60 mV low preset strobe before
+the strobe under test. It prints ``offset_mv`` (0.1 mV resolution) and its
+magnitude ``offset_abs_mv``, which the row bounds. The capacitor bench's
+offset is the mean of the trip points after a low and a high decision; their
+difference, the hysteresis, stays below 0.05 mV, so one of them is enough
+here. A run takes 11 s of CPU time.
+
 Results
 -------
 
-All figures come from the schematic (``signoff sim`` on the two benches).
+All figures come from the schematic (``signoff sim`` on the benches named).
+The ``comp1`` tables of the capacitor bench were run before comp2's pair
+changed; comp1 itself has not changed since.
 
-**Nominal devices, default common mode** (0.70 V for ``comp1``, 0.75 V for
-``comp2``):
+**comp2 on the stage-2 DAC**, nominal devices, ``signoff sim
+signoff/skorvi.toml comp2 --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - ``resolve_steps``
+     - at most 0.25
+     - 0.011
+     - 0.048
+     - 0.116
+     - 0.014
+   * - ``trip_a_mv``
+     -
+     - -0.10
+     - 0.27
+     - 1.06
+     - 0.12
+   * - ``trip_b_mv``
+     -
+     - 0.03
+     - -0.44
+     - -1.07
+     - 0.01
+   * - ``step_mv``
+     -
+     - 8.87
+     - 9.22
+     - 9.22
+     - 8.48
+   * - ``kick_dm_mv``
+     -
+     - 1.40
+     - 1.24
+     - 1.50
+     - 2.53
+   * - ``kick_cm_mv``
+     -
+     - 12.5
+     - 8.8
+     - 8.6
+     - 15.4
+   * - ``vcm_top``
+     - V
+     - 0.885
+     - 0.837
+     - 0.906
+     - 0.858
+   * - ``path_errors``
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+
+The same bench with the former pair (three 7/0.5 fingers a side) at ss_cold
+printed ``resolve_steps`` = 1.42, ``path_errors`` = 5, ``kick_dm_mv`` = 20.5,
+``kick_cm_mv`` = 239 and ``step_mv`` = 7.35, from a copy of the project whose
+``comp2`` was the former one.
+
+**comp1's offset**, 20 fixed-seed mismatch samples, ``signoff sim
+signoff/skorvi.toml comp1_offset --corner CORNER --samples 20``:
+
+COMP1_OFFSET_TABLE
+
+**Capacitor bench, nominal devices, default common mode** (0.70 V for
+``comp1``, 0.75 V for ``comp2``):
 
 .. list-table:: ``comp1``, bench ``comp1``, nominal devices
    :header-rows: 1
@@ -245,75 +399,49 @@ All figures come from the schematic (``signoff sim`` on the two benches).
      - 0.041
      - 4.5e+02
 
-.. list-table:: ``comp2``, bench ``comp2``, nominal devices
+.. list-table:: ``comp2``, bench ``comp2_char``, nominal devices
    :header-rows: 1
 
    * - Figure
      - Unit
-     - tt
-     - ss_hot
      - ss_cold
      - ff_hot
    * - Decision time, 0.1 mV
      - ns
-     - 0.50
-     - 0.72
-     - 0.74
-     - 0.39
+     - 2.92
+     - 0.38
    * - Input noise (estimate)
      - uV rms
-     - 254
-     - 283
-     - 187
-     - 327
+     - 672
+     - 866
    * - Integration time
      - ps
-     - 187
-     - 271
-     - 263
-     - 154
+     - 280
+     - 103
    * - Kickback, differential peak
      - mV
-     - 7.0
-     - 6.7
-     - 5.0
-     - 8.8
+     - 0.43
+     - 0.68
    * - Kickback, common-mode peak
      - mV
-     - 87
-     - 86
-     - 70
-     - 103
-   * - Kick residual after reset
-     - uV
-     - 8.8
-     - 24.1
-     - -2.0
-     - 2.1
+     - 2.5
+     - 3.9
    * - Hysteresis
      - mV
-     - 0.024
-     - 0.034
-     - 0.005
-     - 0.005
+     - 0.11
+     - 0.06
    * - Input capacitance in reset
      - fF
-     - 45
-     - 45
-     - 46
-     - 44
+     - 1.0
+     - 1.0
    * - Energy per decision
      - pJ
-     - 0.36
-     - 0.28
-     - 0.28
-     - 0.40
-   * - Static current (leakage)
-     - nA
-     - 1.2
-     - 7.5
-     - 0.053
-     - 4.5e+02
+     - 0.14
+     - 0.22
+
+These two corners were run on the present pair; tt and ss_hot were not. The
+decision time at ss_cold is for 0.75 V on 0.3 pF; on the stage-2 DAC the
+plates sit at 0.91 V, and the searches below decide within half a cycle.
 
 **Offset, 20 fixed-seed mismatch samples at each corner** (same benches and
 common modes, ``--samples 20``); sigma is about the mean:
@@ -356,34 +484,6 @@ common modes, ``--samples 20``); sigma is about the mean:
      - 7.1 mV
      - -6.60 mV
      - 0.42 ns
-   * - ``comp2``
-     - tt
-     - 0.37 mV
-     - 3.52 mV
-     - 10.6 mV
-     - 7.85 mV
-     - 0.52 ns
-   * - ``comp2``
-     - ss_hot
-     - 0.41 mV
-     - 3.69 mV
-     - 11.1 mV
-     - 8.24 mV
-     - 0.77 ns
-   * - ``comp2``
-     - ss_cold
-     - 0.34 mV
-     - 3.40 mV
-     - 10.2 mV
-     - 7.53 mV
-     - 0.78 ns
-   * - ``comp2``
-     - ff_hot
-     - 0.36 mV
-     - 3.61 mV
-     - 10.8 mV
-     - 8.10 mV
-     - 0.40 ns
 
 **Decision time for 0.1 mV against input common mode**, nominal devices
 (benches with ``--at vcm=...``); "none" means no decision within the
@@ -442,49 +542,10 @@ clock-high phase:
      - -
      - 0.35
      - 0.33
-   * - ``comp2``
-     - tt
-     - 1.65
-     - 1.00
-     - -
-     - 0.71
-     - -
-     - 0.50
-     - 0.46
-     - 0.42
-   * - ``comp2``
-     - ss_hot
-     - 1.70
-     - 1.18
-     - -
-     - 0.92
-     - -
-     - 0.72
-     - 0.68
-     - 0.64
-   * - ``comp2``
-     - ss_cold
-     - none
-     - 2.48
-     - 1.87
-     - 1.32
-     - -
-     - 0.74
-     - 0.68
-     - 0.66
-   * - ``comp2``
-     - ff_hot
-     - 0.81
-     - 0.61
-     - -
-     - 0.50
-     - -
-     - 0.39
-     - 0.36
-     - 0.33
 
-A dash marks a level not run. The 0.70 V (``comp1``) and 0.75 V (``comp2``)
-columns are the nominal runs above; 0.62 V was run for ``comp2`` at ss_cold only.
+A dash marks a level not run. The 0.70 V column is the nominal run above.
+The offset spread and the common-mode sweep of ``comp2`` were run on its
+former pair and have not been run on the present one.
 
 Over the same sweep (0.55 to 0.9 V, four corners) the noise estimate stays
 at or below 370 uV, the hysteresis at or below 0.044 mV where a
@@ -493,18 +554,18 @@ decision is made within 2 ns, and the kick residual at or below 27 uV.
 What is short or not run
 ------------------------
 
-- ``comp2`` at 0.60 V input common mode and ss_cold decides 0.1 mV in 2.48 ns,
-  above the 2 ns target (1.87 ns at 0.62 V, 1.32 ns at 0.65 V). Its outputs
-  are still valid 1.7 ns before the falling edge at which the logic reads
-  them. At 0.55 V and ss_cold ``comp1`` takes 3.75 ns and ``comp2`` does not
-  decide within the clock-high phase: an nmos-input StrongARM in this kit needs
-  its common mode above the lvt threshold (0.60 V at L 0.5, ss_cold). If
-  stage 2 can reach 0.55 to 0.6 V at ss_cold, its common mode should be raised
-  rather than the comparator enlarged.
-- The common-mode kick is large on the 0.3 pF plates: 49 to 128 mV of
-  ``comp2``'s input common mode while ``clk`` is high, returned in reset
-  (residual under 40 uV in every run, mismatch samples included). Any block
-  that shares the stage-2 top plates sees it.
+- ``comp2`` decides 0.1 mV on 0.3 pF at 0.75 V and ss_cold in 2.92 ns, above
+  the 2 ns target, and its noise estimate at ff_hot is 0.87 mV rms, close to
+  the 1 mV target. On the stage-2 DAC, at 0.91 V, it resolves 0.12 of a step
+  within half a cycle. At 0.55 V and ss_cold ``comp1`` takes 3.75 ns: an
+  nmos-input StrongARM in this kit needs its common mode above the lvt
+  threshold (0.60 V at L 0.5, 0.65 V at L 0.15, ss_cold).
+- ``comp2``'s pair has a random offset of about 20 mV sigma (from the kit's
+  mismatch, not simulated). It shifts every code alike, by about 2.2 steps at
+  one sigma; the stage-2 codes of the staircase must leave room for it.
+- The remaining kick of ``comp2`` still turns partly differential through the
+  cdac2 switches at ss_cold (trip points of +/-1.07 mV). Equal vref and vssa
+  switch impedances in cdac2 would remove the cause; they were not tried.
 - ``comp1`` adds 47 to 61 fF (differential mode, each side, in reset) to the
   summing nodes: 60 fF and 58 fF at the 1.0 V and 1.25 V tracking levels (tt,
   ``comp1`` bench with ``--at vcm=1.0,1.25``). Count it in the 1.9 pF.
