@@ -324,7 +324,36 @@ printed ``resolve_steps`` = 1.42, ``path_errors`` = 5, ``kick_dm_mv`` = 20.5,
 **comp1's offset**, 20 fixed-seed mismatch samples, ``signoff sim
 signoff/skorvi.toml comp1_offset --corner CORNER --samples 20``:
 
-COMP1_OFFSET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst sample
+     - Signed range
+     - Sigma
+     - Limit
+   * - tt
+     - 6.55 mV (sample 8)
+     - -6.55 to +4.25 mV
+     - 2.35 mV
+     - at most 15 mV
+   * - ss_hot
+     - 6.85 mV (sample 8)
+     - -6.85 to +4.55 mV
+     - 2.49 mV
+     - at most 15 mV
+   * - ss_cold
+     - 6.15 mV (sample 8)
+     - -6.15 to +4.15 mV
+     - 2.21 mV
+     - at most 15 mV
+   * - ff_hot
+     - 6.75 mV (sample 8)
+     - -6.75 to +4.35 mV
+     - 2.42 mV
+     - at most 15 mV
+
+Every sample meets the row, so comp1's pair keeps its size.
 
 **Capacitor bench, nominal devices, default common mode** (0.70 V for
 ``comp1``, 0.75 V for ``comp2``):
