@@ -36,12 +36,14 @@ vdiff vdiff 0 pwl(0 {v0}
 .meas tran vcm_level find v(vcm_in) at={tstart+4*tframe+20n}
 
 * Start-up of the reference amplifier's loop from the supply ramp: its
-* input's distance from vref just before the first frame, and the last time
-* before then that it was over 1 % of vref. Later blips of a few mV come
-* from the top-plate switching on vcm_in and are no start-up matter.
-.meas tran bias_err find par('abs(v(xota.vfb)-v(vref))') at={tstart-5n}
+* input's distance from vref at 595 ns, before the third frame, and the last
+* time before then that it was over 1 % of vref. The converter decks release
+* reset at 346 ns and count codes from their third frame, so 595 ns stands
+* for their first counted sample. Later blips of a few mV come from the
+* top-plate switching on vcm_in and are no start-up matter.
+.meas tran bias_err find par('abs(v(xota.vfb)-v(vref))') at={tstart+2*tframe-5n}
 .meas tran bias_error_mv param='1e3*bias_err'
-.meas tran bias_settle when par('abs(v(xota.vfb)-v(vref))')=0.008 cross=last from=0 to={tstart-5n}
+.meas tran bias_settle when par('abs(v(xota.vfb)-v(vref))')=0.008 cross=last from=0 to={tstart+2*tframe-5n}
 .meas tran bias_start_ns param='1e9*bias_settle'
 
 .meas tran sampling_shift param='vcm_level - xcm'

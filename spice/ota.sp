@@ -19,8 +19,8 @@ xoa3 oam oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xoa4 oao oam vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoa3
 xmpv vfb oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA pass device, unit of the string source
 xrv vfb vssa vssa sky130_fd_pr__res_high_po_0p35 l=147  $ 0.8 V / 160 kohm = 5 uA, same sheet as the string
-xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2  $ 1.5 pF Miller cap: loop crossover 1.2 to 2.4 MHz
-xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=24  $ 27 kohm in series: a left-half-plane zero near 4 MHz, 68 to 83 degrees of margin at the four corners
+xcc oao ccz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF Miller cap: loop crossover 2 to 3 MHz, 61 to 71 degrees of margin
+xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm in series: moves the Miller cap's right-half-plane zero out
 rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the bias-loop bench's break point
 
 * pmos cascode bias: cascode replica a fixed drop below vdda
@@ -31,20 +31,12 @@ xmcr vcp vcp ycr vdda sky130_fd_pr__pfet_01v8_lvt w=4.375 l=1 ad=1.269 as=1.269 
 xmnc vcp vbq vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA sink
 
 * vcm_in and nmos cascode bias: input-device replica on a resistor string
-xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ sixteen xmpv, 80 uA: the string's 7 kohm and the decoupling settle within a frame
-xra1 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 84 uA: the sampling shift (0.38 to 0.41 V)
-xra2 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra1: four quarters of the string in parallel
-xra3 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra2
-xra4 vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ as xra2
-xrb1 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ input drain room plus the cascode's larger vgs
-xrb2 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
-xrb3 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
-xrb4 vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ as xrb1
-xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ a copy of one side of the pair at 80 uA, its own density
-xrt1 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
-xrt2 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
-xrt3 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
-xrt4 sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ as xrt1
+xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four xmpv: 20 uA keeps vcm_in settling within a microsecond
+xra vcm_in vcn vssa sky130_fd_pr__res_high_po_0p35 l=0.5  $ with xrb, 0.40 V at 21 uA: the sampling shift (0.38 to 0.41 V)
+xrb vcn vgr vssa sky130_fd_pr__res_high_po_0p35 l=16.34  $ input drain room plus the cascode's larger vgs
+xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ two input fingers at 20 uA: the pair's density
+xrt sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
+
 * tail
 xmt1 s vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ ten units, fixed
 xmt2 s cmg vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ eight units, set by the CMFB
@@ -93,11 +85,7 @@ xtdnp csbn rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 rlnk cmc cmg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the CM-loop bench's break point
 
 * decoupling
-* vcm_in meets 4.2 pF of stage-1 top plates at every sampling. Unless it
-* recovers within the frame, the summing nodes keep part of the last frame's
-* error and their common mode creeps over many conversions after start-up.
-xdvcm1 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 2 pF in two 1 pF cells: with the string's 7 kohm, 14 ns
-xdvcm2 vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ as xdvcm1
+xdvcm vcm_in vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: holds vcm_in through the top-plate switching
 xdvcn vcn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: cascode gate against the drain swing
 xdvbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF: tail bias against refresh kicks
 xdvcp vdda vcp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF to vdda: cascode gate follows the supply
