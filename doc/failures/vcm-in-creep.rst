@@ -26,15 +26,24 @@ rejection.
 
 What was tried
 --------------
-- Eight 1 pF cells of decoupling with twice the string current: the memory
-  fell, but the start-up took longer, and the creep was the same in the
-  residue bench at ss_hot.
-- Four times the string current (80 uA, 7 kohm) with 2 pF: ``vcm_in`` was
-  within 4 mV of its final level by the third frame. The mirror's gate
-  (160 um x 2 um) on the reference amplifier's output then slowed that
-  amplifier's start-up to beyond 500 ns at ss_cold and cut its margin to
-  49 to 58 degrees at ff_hot in every compensation tried; a tail of 10 uA
-  sped the start-up but left 38 to 57 degrees.
+Each was run on copies of the OTA: the converter copy at ss_hot, the residue
+bench with ``vcm_in`` read at each frame, a transient of the bias network
+alone from the supply ramp, and an AC run of the bias loop alone.
+
+- Eight 1 pF cells of decoupling with twice the string current: the creep
+  was the same (0.961, 1.005 and 1.032 V in frames 2 to 4 of the converter
+  copy), and the first frame sampled 0.76 V.
+- Four times the string current (80 uA, about 7 kohm) with 2 pF: ``vcm_in``
+  came within 4 mV of its final level by the third frame of the residue
+  bench at ss_hot. The larger mirror (160 um x 2 um) on the reference
+  amplifier's output slowed that amplifier's start-up: with the Miller
+  capacitor at 1 pF and 27 to 36 kohm in series, its input was still
+  0.62 V at 400 ns at ss_cold.
+- A 10 uA tail in the reference amplifier sped its start-up (within 3 mV of
+  vref by 200 ns at ss_cold) but left 38 to 57 degrees of margin at ff_hot.
+- Mirror devices of L = 1 um: 76 to 91 degrees and a start-up like the first
+  design's, but ``vcm_in`` settled 90 mV low at ss_hot (0.997 against
+  1.087 V), outside the sampling shift's window.
 
 Fix
 ---
