@@ -12,7 +12,7 @@ GDS := $(BUILD)/gds/cdac1_array.gds
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl netlists layout layout-png tb logic-bench unit test signoff convert clean
+.PHONY: all rtl netlists layout layout-png tb logic-bench unit test signoff convert crossed clean
 
 all: rtl netlists layout
 
@@ -59,6 +59,20 @@ test: all unit tb signoff
 
 convert: all
 	signoff sim signoff/skorvi.toml staircase --corner tt
+
+# Block benches at the crossed corners that the locked set leaves out. The
+# benches whose decks use {vddd} take the second supply with the first.
+CROSSED_VDDD := residue comp2
+CROSSED_VDD := loop psrr comp1_offset
+CROSSED := $(BUILD)/crossed
+
+crossed: all
+	signoff sim signoff/skorvi.toml $(CROSSED_VDDD) --corner ss_cold --at vdd=1.98 --at vddd=1.98 --samples 0 -j $(JOBS) --out $(CROSSED)/ss_cold_1v98_a
+	signoff sim signoff/skorvi.toml $(CROSSED_VDD) --corner ss_cold --at vdd=1.98 --samples 0 -j $(JOBS) --out $(CROSSED)/ss_cold_1v98_b
+	signoff sim signoff/skorvi.toml $(CROSSED_VDDD) --corner ff_hot --at vdd=1.62 --at vddd=1.62 --samples 0 -j $(JOBS) --out $(CROSSED)/ff_hot_1v62_a
+	signoff sim signoff/skorvi.toml $(CROSSED_VDD) --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) --out $(CROSSED)/ff_hot_1v62_b
+	signoff sim signoff/skorvi.toml $(CROSSED_VDDD) $(CROSSED_VDD) --corner ff_hot --at temp=-40 --samples 0 -j $(JOBS) --out $(CROSSED)/ff_cold
+	signoff sim sweeps/crossed.toml $(CROSSED_VDDD) $(CROSSED_VDD) --corner ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out $(CROSSED)/rc
 
 clean:
 	rm -rf $(BUILD)
