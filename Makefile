@@ -50,3 +50,11 @@ convert: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Whole-converter sine at tt and ss_cold, two runs at once, about 25 CPU-minutes each
+.PHONY: sine
+sine: all
+	@echo "sine at tt and ss_cold, logs in $(BUILD)/sine"
+	@signoff sim signoff/skorvi.toml sine --corner tt --at comp1_offset_mv=-15 --out $(BUILD)/sine/tt & \
+	signoff sim signoff/skorvi.toml sine --corner ss_cold --at comp1_offset_mv=15 --out $(BUILD)/sine/ss_cold & \
+	wait
