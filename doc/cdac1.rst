@@ -68,7 +68,8 @@ Operation
 ---------
 
 While ``trk1`` is high, the bottom plates of the 448 sampling cells follow the
-input and the top plates sit on ``vcm_in``. When ``trk1`` falls, the top-plate
+input through bootstrapped switches (see Input sampling below) and the top
+plates sit on ``vcm_in``. When ``trk1`` falls, the top-plate
 switches open first and the input switches about 0.5 ns later, so the sample
 is set by the top plates and does not depend on the input. Only then may a
 bit switch close. Each bit has a cross-coupled NOR pair that keeps its vref
@@ -79,23 +80,87 @@ its n plate stays on vref. That shifts the DAC by exactly half a stage-1 step
 (12.5 mV at the input) and centres the residue. The flip section then leaves
 vref for the OTA outputs through a break-before-make pair.
 
+Input sampling
+--------------
+
+Each input switch is a single ``nfet_01v8_lvt`` whose gate is driven about
+vdda above the input while the stage tracks, so its on-resistance hardly
+depends on the input level. One bootstrap a side (``cdac1_switch_boot``)
+drives the gates of that side's six bit switches and its dummy switch. The
+gate widths scale with the plates (16 um for bit 5 down to 0.5 um for bit 0
+and the dummy), so every bit tracks with the same time constant and what
+remains of a level-dependent lag is a common delay. The sample is still set
+by the top plates, which open about 1 ns before the input gates fall.
+
+The bootstrap holds a 1.2 pF MIM capacitor (``cb``), eight times the 150 fF
+of the gate net, its wiring and its own devices. During hold ``xch``
+charges ``cb`` to vdda while ``xbdn`` holds its bottom plate on vssa and
+``xgc``, ``xgd`` hold the gates on vssa. When tracking starts, ``xpgs`` pulls
+the gate of the pass device ``xpass`` down to the bottom plate, ``xpass``
+joins the top plate to the gates, and ``xbin`` lifts the bottom plate to the
+input. The gates then ride 1.60 to 1.62 V above the input at tt, because
+the gate net's share of the charge lowers the boost by about 10%. The wells
+of ``xch`` and ``xpass`` sit on the top plate, the highest node.
+
+Start-up
+~~~~~~~~
+
+The logic holds ``trk1`` high through reset, so after power-up the bootstrap
+gets no hold phase before the first sample. Without help its bottom plate
+floats up with the top plate and the gates stay near 0.5 V, which leaves the
+input switches off. The cascode node ``gmid`` follows the gates up to vdda
+less a threshold. While it is below about 0.4 V during tracking, the sense
+inverter (``xsip``, ``xsin``) turns on ``xsa`` and ``xsb``, which pull the
+bottom plate down until ``xpass`` and the gates come up. The capacitor then
+holds about 0.8 V (tt) to 0.9 V (ss_cold, input at 1.3 V), which drives the
+switches well enough for a DC input, and the first hold phase charges it
+fully. In normal tracking ``gmid`` stands at 1.1 V (ss_cold) to 1.4 V (tt),
+well above the sense threshold.
+
+The sampling bench reads the first conversion after a power-up track of
+825 ns and compares it with the sine fitted to the later ones
+(``startup_error_lsb``). The input sine starts 25 ns before that sample, so
+the figure includes the extra lag of the weakly driven switches on the
+sine's steepest slope.
+
+Device voltages
+~~~~~~~~~~~~~~~
+
+The kit's documentation on this machine has no voltage limits for these
+devices. The SkyWater SKY130 PDK documentation (Device details, 1.8 V NMOS
+and PMOS FET and MiM capacitor) gives the ranges where the models are valid:
+0 to 1.95 V for Vds and Vgs of the 1.8 V and low-threshold transistors,
++0.3 to -1.95 V for an NMOS's Vbs (-0.3 to +1.95 V for a PMOS), and 5 V
+across a MIM capacitor. No device terminal pair sees more than vdda, apart
+from the short overshoot of ``xpass`` below. The boosted gates reach vdda
+plus the input above vssa, and the wells of ``xch`` and ``xpass`` reach the
+same level. That stress lies across the depletion region under an inverted
+channel and across the n-well junction, and stays below the sum of the Vgs
+and Vbs ranges (3.9 V). The figures below are the largest in the sampling
+bench at each corner (schematic, ``signoff sim signoff/skorvi.toml sampling
+--corner CORNER``). Note that at ff_hot the specification's 1.98 V supply
+already puts 1.98 V on the gate of every inverter, 30 mV beyond that range.
+
+@VOLTAGE_TABLE@
+
 Switch sizes
 ------------
 
-Every switch that passes a level between 0.5 and 1.3 V is a transmission gate
-of ``nfet_01v8_lvt`` (L = 0.15 um) and ``pfet_01v8_lvt`` (L = 0.35 um). At
-ss_cold both halves are weak near 0.9 V, so the gates are sized from the
-on-resistance sweep below. The input gates scale with their plates and give
-about 1.5 ns per plate at ss_cold against a 25 ns tracking phase. The
-top-plate gates are 40 um wide because they carry the charge of the whole
-summing node. The reference gates of bit 5 hold 1.4 kohm at ss_cold. The
-vssa switches are ``nfet_01v8`` with the full supply on the gate. The flip
-section's output gate, which sits inside the residue loop, is 32 um wide.
+Every other switch that passes a level between 0.5 and 1.3 V is a
+transmission gate of ``nfet_01v8_lvt`` (L = 0.15 um) and ``pfet_01v8_lvt``
+(L = 0.35 um). At ss_cold both halves are weak near 0.9 V, so the gates are
+sized from the on-resistance sweep below. The top-plate gates are 40 um wide
+because they carry the charge of the whole summing node. The reference gates
+of bit 5 hold 1.4 kohm at ss_cold. The vssa switches are ``nfet_01v8`` with
+the full supply on the gate. The flip section's output gate, which sits
+inside the residue loop, is 32 um wide.
 
 The sweep is ``benches/switch_ron.sp``: every switched level comes from one
 swept source and 1 uA is drawn from each switched node. The figures are the
 largest resistance over each switch's signal range, from the schematic, run
-with ``signoff sim signoff/skorvi.toml switch_ron --corner CORNER``.
+with ``signoff sim signoff/skorvi.toml switch_ron --corner CORNER``. The tt
+and ss_cold columns are from the run with the bootstrapped input switches,
+the other two from the earlier run, and none of these switches changed.
 
 .. list-table:: On-resistance in ohm over the signal range (schematic)
    :header-rows: 1
@@ -106,18 +171,6 @@ with ``signoff sim signoff/skorvi.toml switch_ron --corner CORNER``.
      - ss_hot
      - ss_cold
      - ff_hot
-   * - Input, bit 5
-     - 0.5 to 1.3
-     - 476
-     - 766
-     - 1415
-     - 275
-   * - Input, bit 0 and dummy
-     - 0.5 to 1.3
-     - 16428
-     - 30237
-     - 60542
-     - 8537
    * - Top plate
      - 0.9 to 1.35
      - 190
@@ -155,6 +208,21 @@ with ``signoff sim signoff/skorvi.toml switch_ron --corner CORNER``.
      - 5746
      - 355
 
+Input switch on-resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input switches need their bootstrap capacitor charged, which no DC state
+gives, so ``benches/switch_ron.sp`` runs a second copy of the block through
+eleven 133 ns frames, one input level each, and reads the resistance 1.3 ns
+before each tracking phase ends, with 100 uA drawn from the bit-5 plates and
+2 uA from the bit-0 and dummy plates. Figures in ohm, from the schematic.
+
+@RON_TABLE@
+
+The transmission gates that these switches replace ran from 476 ohm (tt) and
+1415 ohm (ss_cold) at their worst for bit 5, highest near the input common
+mode.
+
 At ss_cold the bit-5 reference gate gives a time constant near 0.9 ns with the
 0.6 pF that the plate presents, so a stage-1 trial settles to about 1 mV at
 the summing node in the 3.7 ns left before the next strobe, not to the
@@ -163,6 +231,27 @@ errors of up to about 58 mV at the input, and the last trial and the dummy
 step settle during the 50 ns of amplification, so the residue is not
 affected.
 
+Sampling linearity
+------------------
+
+``benches/sampling.sp`` runs the stage-1 sampling network alone: the switch
+block with its drivers, the array, and comp1 and the OTA on the top plates
+as in the top level. The input is a 1.6 Vpp differential sine at 0.9 V
+common mode through 50 ohm a side, 8 cycles in 17 conversions at 7.5 MS/s
+(3.53 MHz), so every conversion samples a new phase. ``trk1`` comes through
+a two-inverter driver with 100 ps edges. After each sample the bench holds
+the stage-1 code just below the ideal sample, as the SAR would end, so the
+top plates are read near balance. ``benches/sampling_post.py`` fits the
+code plus a fitted multiple of the top-plate difference to the input sine
+and prints ``sndr_db``. The project row ``sampling_sndr`` holds it to at
+least 68 dB at every corner. The deck takes about 65 s of CPU a corner.
+
+.. list-table:: Sampling bench (schematic), ``signoff sim signoff/skorvi.toml sampling --corner CORNER``
+   :header-rows: 1
+
+@SAMPLING_TABLE@
+
+@SINE_SECTION@
 Wire loads
 ----------
 
