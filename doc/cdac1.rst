@@ -70,7 +70,7 @@ Operation
 While ``trk1`` is high, the bottom plates of the 448 sampling cells follow the
 input through bootstrapped switches (see Input sampling below) and the top
 plates sit on ``vcm_in``. When ``trk1`` falls, the top-plate
-switches open first and the input switches about 0.5 ns later, so the sample
+switches open first and the input switches about 1 ns later, so the sample
 is set by the top plates and does not depend on the input. Only then may a
 bit switch close. Each bit has a cross-coupled NOR pair that keeps its vref
 and vssa switches from closing together, and one pair serves both sides,

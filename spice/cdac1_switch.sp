@@ -100,7 +100,7 @@ xgndn nb ref_on vssa cdac1_switch_gnd w={wgnd}
 + trk1 b5 b4 b3 b2 b1 b0 dmy amp vdda vssa
 
 * Sampling phases
-* The top plates open first and the input switches some 0.5 ns later, so the
+* The top plates open first and the input switches about 1 ns later, so the
 * sample is taken on the top plates and does not depend on the input. conv
 * rises only once the input switches are open. When tracking starts, conv
 * falls at once and the reference switches open seven gates later; the input
