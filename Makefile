@@ -62,7 +62,7 @@ convert: all
 
 # Block benches at the crossed corners that the locked set leaves out. The
 # benches whose decks use {vddd} take the second supply with the first.
-CROSSED_VDDD := residue comp2
+CROSSED_VDDD := residue comp2 sampling
 CROSSED_VDD := loop psrr comp1_offset
 CROSSED := $(BUILD)/crossed
 
