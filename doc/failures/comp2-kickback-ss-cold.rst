@@ -17,14 +17,15 @@ they stand 9.7 mV apart the other way, and comp2 decides high. The plates
 return to 6 mV within 1 ns, after the latch has chosen. The fourth decision
 of the same search went the wrong way from 1.4 mV. One stage-2 step at the
 top plates is about 3 mV at the last bits, so a differential kick of about
-18 mV during the strobe outweighs several steps. Why the kick is
-differential, when the plates and the pair are symmetric, is not found yet.
-The stage-2 redundancy can't correct a wrong last decision.
+18 mV during the strobe outweighs several steps. The stage-2 redundancy
+can't correct a wrong last decision.
 
 Fix
 ---
-Not made yet. The staircase row stays in ``signoff/pending`` with its best
-figure. Ways to try, each to be shown on the comp2 bench at ss_cold before the
-staircase: neutralising capacitors from each drain to the opposite input, a
-preamplifier or input switches that isolate the plates during the strobe, or
-a later strobe for the last bits.
+The cause was found on the comp2 search bench with the real stage-2 DAC as
+its source: the pair's channel charge passes through each plate's
+bottom-plate switches, whose resistances differ with the code at ss_cold, so
+part of a large common-mode kick became differential. comp2 now has a much
+smaller pair, and the row ``comp2_resolution`` holds its last decision at
+every corner. See the note on comp2's code-dependent kick through the
+bottom-plate switches.
