@@ -1,0 +1,37 @@
+Converter: the third conversion after power-up is not settled
+=============================================================
+
+Case
+----
+With comp2's new pair, the bootstrapped input switches and the extracted
+stage-1 array, the converter decks at the slow corners missed their rows on
+their first counted code, the third conversion after reset:
+
+- staircase at ss_hot (comp1 at -15 mV): codes 8, 159, 319, 466, 555, 703,
+  863, 1016, so 2.11 LSB after the endpoint fit. Every code but the first
+  sits about 1 LSB below the ideal transfer; the first is 2.6 LSB above it,
+  and the fit tilts through it.
+- staircase_high at ss_cold: 1.75 LSB, again with only the first code off
+  its line.
+- ripple at ss_hot: the first input read 56 on the corner's supply and 63
+  after the DC step and under ripple; the other seven codes matched.
+
+Two copies of the ss_hot staircase isolate it: with the first design's
+transmission-gate input switches the first code read 0, and with the array's
+schematic it read 8, while the other seven stayed within 1 LSB of the ideal
+transfer in both.
+
+Cause
+-----
+The decks released reset at 346 ns and counted from the third conversion.
+At that time ``vcm_in`` is still about 100 mV below its level and the OTA's
+output common mode is still 0.3 V high at 1.62 V (see the note on the
+``vcm_in`` creep), so the OTA's loads are near the edge of saturation and the
+first residues are off.
+
+Fix
+---
+The staircase and ripple decks convert their first input five times and
+count codes from the sixth conversion after reset. The staircase with
+comp1's offset positive at ss_cold then gives 0.71 LSB. The converter's
+codes are valid from the sixth conversion after the supplies are up.
