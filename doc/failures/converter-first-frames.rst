@@ -24,10 +24,11 @@ transfer in both.
 Cause
 -----
 The decks released reset at 346 ns and counted from the third conversion.
-At that time ``vcm_in`` is still about 100 mV below its level and the OTA's
-output common mode is still 0.3 V high at 1.62 V (see the note on the
-``vcm_in`` creep), so the OTA's loads are near the edge of saturation and the
-first residues are off.
+In the converter copy at ss_hot, ``vcm_in`` was then still about 100 mV
+below its level and the OTA's output common mode 0.31 V above vref (see the
+note on the ``vcm_in`` creep); the output common mode came within 10 mV of
+vref from the fifth conversion on. The first residues are taken before the
+stage's levels have settled.
 
 Fix
 ---
