@@ -96,7 +96,11 @@ column names the test or run that covers each case now.
      - The array gets its own configuration of kind analog when it is drawn,
        and the staircase and residue benches then take its extracted
        netlist.
-     - Not built yet: listed in ``signoff/pending`` under ``layout_cdac1``.
+     - ``signoff/cdac1_array.toml``: DRC in KLayout's and Magic's rules, LVS,
+       extraction, and the rows ``beta`` (at least 0.11) and
+       ``weight_error`` on the array alone. Every converter and residue
+       bench simulates the extracted array, and the planted fault
+       ``b5_cell_on_flip_track`` must fail its LVS.
    * - S2
      - With the summing nodes held at a fixed 0.80 V, the lowest output that
        keeps the OTA's NMOS cascode saturated at ff_hot is 0.63 to 0.70 V,
@@ -118,10 +122,91 @@ column names the test or run that covers each case now.
      - Converter benches that give comp1 its offset through its devices'
        threshold parameters, so that stage-2 codes leave 48 to 80.
      - ``tb/ctrl_tb.sv`` runs the logic with a 19 mV stage-1 offset of each
-       sign. The staircase gives comp1 a 15 mV threshold shift on one input
-       device, negative at tt and ff_hot and positive at the slow corners;
-       the project's rows ``redundancy_low`` and ``redundancy_high`` hold its
-       stage-2 codes below 48 and above 80 there.
+       sign. The staircase decks give comp1 a 15 mV threshold shift on one
+       input device, negative in ``staircase`` and positive in
+       ``staircase_high``, at every corner; the project's rows
+       ``redundancy_low`` and ``redundancy_high`` hold their stage-2 codes
+       below 48 and above 80.
+
+Review of the first build
+-------------------------
+
+The first build of the whole converter was reviewed from a whole sign-off run
+on a clean clone, its netlists and waveforms, inputs that no bench used and
+crossed corners. Each case was repaired as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Staircase at ss_cold, 2.77 LSB: comp2's kick of about 18 mV
+       differential at the stage-2 top plates outweighed several stage-2
+       steps.
+     - serious
+     - comp2's input pair is one 1/0.15 device a side. Its channel charge had
+       pulled the plates down 239 mV in common mode at ss_cold, and the
+       bottom-plate switches, whose resistances differ with the code there,
+       turned part of it differential (see the failure note on the
+       code-dependent kick).
+     - ``benches/comp2.sp``, comp2 on the real stage-2 DAC after a search,
+       row ``comp2_resolution`` (at most 0.25 step) at every corner; the
+       staircase rows at every corner.
+   * - L2
+     - Ripple shifted codes by 2 LSB wherever devices were slow or the supply
+       low, and a 30 mV DC change of vdda moved staircase codes by up to
+       2 LSB at ss_hot.
+     - serious
+     - Two causes: comp2's code-dependent kick (L1), which made small stage-2
+       decisions follow the supply, and codes taken while ``vcm_in`` and the
+       OTA's output common mode still settled after power-up (see the notes
+       on the ``vcm_in`` creep and the first frames). The converter decks now
+       count codes from the sixth conversion.
+     - Row ``ripple`` at every corner. The ripple deck prints
+       ``dc_step_shift_lsb``, the shift that a 30 mV DC step of vdda alone
+       gives, with no row.
+   * - L3
+     - The reference amplifier in the OTA's bias network had no stability or
+       start-up bench.
+     - serious
+     - Its loop is broken at a 0.3 ohm link, ``rfbl``, between the reference
+       resistor and the amplifier's input.
+     - Loop bench, Tian's method, row ``bias_loop_pm`` (at least 55 deg) at
+       every corner. Residue bench from the zero-supply ramp, row
+       ``bias_start``: the amplifier's input within 8 mV of vref at 595 ns.
+   * - L4
+     - The AC benches set the summing nodes at ``vcm_in`` less a typed-in
+       0.39 V; at ff_hot the circuit sits 45 mV higher.
+     - minor
+     - The residue-loop rig runs one frame of tracking, conversion and
+       amplification as a transient from the operating point, and the AC
+       runs take the summing-node level from its end.
+     - Rows ``ota_dc_gain``, ``loop_pm``, ``cm_loop_pm`` and ``psrr`` at the
+       level found; each run prints the ``rig:`` lines.
+   * - L5
+     - A full-scale 1.52 MHz sine gave 44.2 dB SNDR at ss_cold: the input
+       gates' resistance ran from 85 ohm to 1.4 kohm over the signal, so each
+       plate trailed the input by a level-dependent lag.
+     - serious
+     - Bootstrapped input switches, one bootstrap a side with its own
+       start-up (see the stage-1 note).
+     - ``benches/sampling.sp``, the sampling network alone with a 3.53 MHz
+       full-scale sine, row ``sampling_sndr`` (at least 68 dB) at every
+       corner; ``make sine`` on the whole converter, results in the stage-1
+       note.
+   * - L6
+     - The staircase took comp1's offset sign from the clock level, so ff at
+       1.62 V ran with the slow corners' sign.
+     - minor
+     - Both signs run at every corner, in ``staircase`` and
+       ``staircase_high``.
+     - Rows ``redundancy_low``, ``redundancy_high`` and
+       ``staircase_offset_high`` at every corner.
 
 Review runs
 -----------

@@ -27,7 +27,7 @@ with three bits of redundancy:
 
 | Block | File | Note |
 |---|---|---|
-| Stage-1 array | `spice/cdac1_array.sp` (written by `scripts/gen_cdac1_array.py`) | `doc/cdac1.rst` |
+| Stage-1 array | `spice/cdac1_array.sp` (written by `scripts/gen_cdac1_array.py`), drawn by `scripts/draw_cdac1_array.py` | `doc/cdac1.rst`, `doc/cdac1_array.rst` |
 | Stage-1 switches and drivers | `spice/cdac1_switch.sp` | `doc/cdac1.rst` |
 | Residue OTA, bias, CMFB, vcm_in | `spice/ota.sp` | `doc/ota.rst` |
 | Comparators | `spice/comp1.sp`, `spice/comp2.sp` | `doc/comparators.rst` |
@@ -67,7 +67,8 @@ datasheet.
 ## Use
 
 You need `signoff` (the project's sign-off tool), ngspice 45 with d_cosim and
-its Icarus library, Icarus Verilog 13, Python 3.11 and make. Only a
+its Icarus library, Icarus Verilog 13, Magic, Netgen and KLayout with its
+Python module, Python 3.11 and make. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that what failed is on the pending list. The converter is not signed off: its
 run ends in SIGNOFF OPEN, with the rows and parts of `signoff/pending` open.
@@ -77,7 +78,8 @@ Run the converter at the typical corner and print its codes:
     make convert
 
 Run the tests: the Python tests, the logic's testbench and `signoff run` on
-every configuration in `signoff/`:
+every configuration in `signoff/` (the stage-1 array's drawn-block checks,
+then the converter's rows):
 
     make test
 
