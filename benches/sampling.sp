@@ -73,9 +73,13 @@ xcomp1 xn xp blow cmp1 cmp1_b vdda 0 comp1
 xota xn xp voutp voutn vref ibias vcm_in rst vdda 0 ota
 
 * KLU factors the 2000 internal nodes of the MIM cells three times faster.
-.options klu
+.options klu rshunt=1e12
 
-.tran 2n {tstart+(nwarm+nconv)*tframe}
+* Start from zero on every node, as the supplies do, with 1 Tohm from every
+* node to ground. With the earlier transmission-gate switches the operating
+* point at zero supply failed in every stepping method, and without the
+* shunt so did the first time point.
+.tran 2n {tstart+(nwarm+nconv)*tframe} uic
 
 * Top-plate difference and code 95 ns after each sample
 .meas tran sample_warm find par('v(xp)-v(xn)') at={tstart+120n}

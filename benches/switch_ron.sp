@@ -5,8 +5,8 @@ Stage-1 switch on-resistance over the signal range
 * resistance times 1 uA. Three DC states close every switch once.
 * The input switches need their bootstrap charged, which no DC state gives,
 * so a second copy tracks eleven input levels in a transient. Each frame
-* holds for 100 ns and tracks for 33 ns. 100 uA is drawn from the bit-5
-* plates and 2 uA from the bit-0 and dummy plates, about 5 mV of drop each.
+* holds for 100 ns and tracks for 33 ns. 500 uA is drawn from the bit-5
+* plates and 10 uA from the bit-0 and dummy plates, about 25 mV of drop each.
 
 xsw sig sig sig sig xp xn sig sig
 + pb5 pb4 pb3 pb2 pb1 pb0 pbd pbf nb5 nb4 nb3 nb2 nb1 nb0 nbd nbf
@@ -40,10 +40,10 @@ vlvl lvl 0 pwl(0 0.4
 + 1233.330n 1.2 1233.430n 1.3
 + 1366.663n 1.3 1366.763n 1.4)
 vttrk1 ttrk1 0 pulse(0 {vdd} 100n 100p 100p {33.333n-100p} 133.333n)
-itp5 tpb5 0 100u
-itp0 tpb0 0 2u
-itpd tpbd 0 2u
-itn5 tnb5 0 100u
+itp5 tpb5 0 500u
+itp0 tpb0 0 10u
+itpd tpbd 0 10u
+itn5 tnb5 0 500u
 
 itop_p xp 0 1u
 itop_n xn 0 1u
@@ -112,11 +112,14 @@ meas dc ron_vref_dummy_n max r_ref_dummyn from=0.75 to=0.85
 meas dc ron_gnd5p max r_gnd5 from=0.4 to=1.4
 
 * Input switches, bootstrapped, 1.3 ns before each tracking phase ends
+* The default reltol left the 5 mV drops of a first version about 1 mV
+* apart from frame to frame, so the transient runs at a tighter one.
+option reltol=1e-5
 tran 1n 1467n
-let r5 = (v(lvl) - v(tpb5))/100u
-let r5n = (v(lvl) - v(tnb5))/100u
-let r0 = (v(lvl) - v(tpb0))/2u
-let rd = (v(lvl) - v(tpbd))/2u
+let r5 = (v(lvl) - v(tpb5))/500u
+let r5n = (v(lvl) - v(tnb5))/500u
+let r0 = (v(lvl) - v(tpb0))/10u
+let rd = (v(lvl) - v(tpbd))/10u
 meas tran ron_input5_0p4 find r5 at=132.000n
 meas tran ron_input5n_0p4 find r5n at=132.000n
 meas tran ron_input0_0p4 find r0 at=132.000n
