@@ -112,9 +112,8 @@ input switches off. The cascode node ``gmid`` follows the gates up to vdda
 less a threshold. While it is below about 0.4 V during tracking, the sense
 inverter (``xsip``, ``xsin``) turns on ``xsa`` and ``xsb``, which pull the
 bottom plate down until ``xpass`` and the gates come up. The capacitor then
-holds about 0.8 V (tt) to 0.9 V (ss_cold, input at 1.3 V), which drives the
-switches well enough for a DC input, and the first hold phase charges it
-fully. In normal tracking ``gmid`` stands at 1.1 V (ss_cold) to 1.4 V (tt),
+holds 0.7 V (ss_hot) to 0.9 V (ss_cold), which drives the switches well
+enough for a DC input, and the first hold phase charges it fully. In normal tracking ``gmid`` stands at 1.1 V (ss_cold) to 1.4 V (tt),
 well above the sense threshold.
 
 The sampling bench reads the first conversion after a power-up track of
@@ -141,7 +140,55 @@ bench at each corner (schematic, ``signoff sim signoff/skorvi.toml sampling
 --corner CORNER``). Note that at ff_hot the specification's 1.98 V supply
 already puts 1.98 V on the gate of every inverter, 30 mV beyond that range.
 
-@VOLTAGE_TABLE@
+.. list-table:: Largest bootstrap voltages in V (schematic), sampling bench
+   :header-rows: 1
+
+   * - Device
+     - Quantity
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Input switches, ``xbin``
+     - Vgs while tracking
+     - 1.62
+     - 1.47
+     - 1.48
+     - 1.76
+   * - Input switches, ``xbin``, ``xgc``
+     - gate to vssa
+     - 2.89
+     - 2.74
+     - 2.75
+     - 3.02
+   * - ``xpass``
+     - Vsg
+     - 1.82
+     - 1.65
+     - 1.64
+     - 2.01
+   * - ``xgc``
+     - Vds
+     - 1.63
+     - 1.90
+     - 1.71
+     - 1.62
+   * - ``xch``
+     - Vds while tracking
+     - 1.09
+     - 1.12
+     - 1.13
+     - 1.04
+   * - ``xch``, ``xpass`` wells
+     - to vssa
+     - 2.89
+     - 2.74
+     - 2.75
+     - 3.02
+
+``xpass`` overshoots vdda by 20 to 30 mV for a few hundred picoseconds as
+tracking starts, which at ff_hot reaches 2.01 V. The gate-to-vssa and well
+figures are not terminal pairs of one channel.
 
 Switch sizes
 ------------
@@ -217,7 +264,74 @@ eleven 133 ns frames, one input level each, and reads the resistance 1.3 ns
 before each tracking phase ends, with 100 uA drawn from the bit-5 plates and
 2 uA from the bit-0 and dummy plates. Figures in ohm, from the schematic.
 
-@RON_TABLE@
+.. list-table:: Bootstrapped input switch on-resistance in ohm (schematic), ``signoff sim signoff/skorvi.toml switch_ron --corner CORNER``
+   :header-rows: 1
+
+   * - Input (V)
+     - Bit 5, tt
+     - Bit 0, tt
+     - Bit 5, ss_cold
+     - Bit 0, ss_cold
+   * - 0.4
+     - 50.9
+     - 1911
+     - 49.5
+     - 2109
+   * - 0.5
+     - 51.4
+     - 1933
+     - 50.2
+     - 2145
+   * - 0.6
+     - 52.0
+     - 1954
+     - 50.8
+     - 2180
+   * - 0.7
+     - 52.5
+     - 1975
+     - 51.5
+     - 2214
+   * - 0.8
+     - 52.9
+     - 1994
+     - 52.1
+     - 2247
+   * - 0.9
+     - 53.4
+     - 2013
+     - 52.7
+     - 2279
+   * - 1.0
+     - 53.8
+     - 2031
+     - 53.3
+     - 2311
+   * - 1.1
+     - 54.2
+     - 2049
+     - 53.8
+     - 2341
+   * - 1.2
+     - 54.6
+     - 2065
+     - 54.3
+     - 2372
+   * - 1.3
+     - 55.0
+     - 2082
+     - 54.9
+     - 2401
+   * - 1.4
+     - 55.3
+     - 2098
+     - 55.3
+     - 2429
+
+The n-side bit-5 switch reads within 0.3% of the p side, and the dummy
+switches within 0.1% of bit 0. Over the 0.5 to 1.3 V signal range bit 5
+varies by 7% at tt and 9% at ss_cold, rising with the input through the body
+effect.
 
 The transmission gates that these switches replace ran from 476 ohm (tt) and
 1415 ohm (ss_cold) at their worst for bit 5, highest near the input common
@@ -244,14 +358,139 @@ the stage-1 code just below the ideal sample, as the SAR would end, so the
 top plates are read near balance. ``benches/sampling_post.py`` fits the
 code plus a fitted multiple of the top-plate difference to the input sine
 and prints ``sndr_db``. The project row ``sampling_sndr`` holds it to at
-least 68 dB at every corner. The deck takes about 65 s of CPU a corner.
+least 68 dB at every corner. The deck takes 58 to 70 s of CPU a corner.
 
-.. list-table:: Sampling bench (schematic), ``signoff sim signoff/skorvi.toml sampling --corner CORNER``
+.. list-table:: Sampling bench (schematic), ``signoff sim signoff/skorvi.toml sampling --corner CORNER``, crossed rows with ``--at vdd=V --at vddd=V``
    :header-rows: 1
 
-@SAMPLING_TABLE@
+   * - Input switches
+     - Corner
+     - ``sndr_db``
+     - ``readout_gain``
+     - ``startup_error_lsb``
+     - CPU (s)
+   * - bootstrapped
+     - tt
+     - 87.4
+     - 0.743
+     - 6.1
+     - 62
+   * - bootstrapped
+     - ss_hot
+     - 75.8
+     - 0.769
+     - 39.0
+     - 58
+   * - bootstrapped
+     - ss_cold
+     - 77.6
+     - 0.768
+     - 2.2
+     - 61
+   * - bootstrapped
+     - ff_hot
+     - 88.3
+     - 0.707
+     - 0.0
+     - 63
+   * - bootstrapped
+     - ff_hot at 1.62 V
+     - 94.4
+     - 0.707
+     - 21.5
+     - 63
+   * - bootstrapped
+     - ss_cold at 1.98 V
+     - 71.1
+     - 0.771
+     - 1.1
+     - 70
+   * - transmission gates
+     - tt
+     - 60.8
+     - 0.740
+     - 0.1
+     - 64
+   * - transmission gates
+     - ss_cold
+     - 45.3
+     - 1.640
+     - 0.8
+     - 57
 
-@SINE_SECTION@
+The transmission-gate rows come from the same bench run on the switch block
+as it stood before the bootstrap (``spice/cdac1_switch.sp`` at commit
+0b91253): they miss 68 dB at ss_cold (45.3 dB) and at tt
+(60.8 dB). The read-out gain of the ss_cold row is off because the fit
+absorbs part of the distortion. With the bootstrap the worst corner is
+ss_cold at 1.98 V, 71.1 dB.
+
+``startup_error_lsb`` is large at ss_hot (39 LSB) and at ff_hot with 1.62 V
+(21.5 LSB): after power-up the capacitor holds only 0.7 to 0.9 V, and the
+weakly driven switches lag the sine's steepest slope. A DC input still
+reaches the plates: in a scratch deck of the switch block alone at ss_hot,
+powered up while tracking (not committed), the bit-5 plate came within 0.1 mV of a 0.5 V and of a 1.3 V
+input 50 ns after the supply ramp. From the first hold phase on the
+capacitor is full.
+
+Whole-converter sine
+--------------------
+
+``make sine`` runs the whole converter on transistors through
+``benches/converter_rig.sp`` with a 0.79 V amplitude sine (0.1 dB below full
+scale) at 1.52 MHz, 13 cycles in 64 coherent conversions, after the same two
+warm-up conversions as the staircase. comp1 carries the staircase's 15 mV
+offset, negative at tt and positive at ss_cold, set by the deck parameter
+``comp1_offset_mv``. ``benches/sine_post.py`` prints SNDR, SFDR and the third
+harmonic from the 64 codes. The run is too long for CI: each corner took
+about 35 minutes of CPU. The figures below are from one run of ``make sine``
+(schematic), which runs both corners at once.
+
+.. list-table:: Whole-converter sine (schematic), ``make sine``
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - SFDR (dB)
+     - Third harmonic (dBc)
+     - CPU (s)
+   * - tt
+     - 61.65
+     - 70.37
+     - 77.53
+     - 2050
+   * - ss_cold
+     - 48.76
+     - 56.84
+     - 72.36
+     - 2161
+
+The review of the first build measured 44.2 dB at ss_cold and 59.1 dB at tt
+for a 1.52 MHz full-scale sine with the transmission gates, limited by the
+third harmonic. That run was not repeated here. The third harmonic now stands
+72 dB down at ss_cold. What limits ss_cold is a scatter of code errors of up
+to 2.9 LSB at single codes (the largest spur, at bin 6, is 56.8 dB down), of
+the same size as the staircase's errors at ss_cold. Their cause was not
+looked into here. At tt every code lies within 0.8 LSB of the fitted sine.
+Other benches with the bootstrapped switches
+--------------------------------------------
+
+These runs show that the residue stage and the converter still meet their
+rows with the new switches (schematic, ``signoff sim signoff/skorvi.toml
+BENCH --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+   * - residue, tt
+     - ``settle_error_mv`` 0.019, ``gain`` 7.977 (8.007 with the transmission gates)
+   * - residue, ss_cold
+     - ``settle_error_mv`` 0.131, ``gain`` 7.986
+   * - staircase, tt
+     - ``max_error_lsb`` 0.570, ``power_mw`` 0.470, ``stage2_min`` 46, codes 6, 160, 319, 467, 556, 704, 864, 1017
+
 Wire loads
 ----------
 
