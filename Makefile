@@ -51,7 +51,7 @@ convert: all
 clean:
 	rm -rf $(BUILD)
 
-# Whole-converter sine at tt and ss_cold, two runs at once, about 25 CPU-minutes each
+# Whole-converter sine at tt and ss_cold, two runs at once, about 35 CPU-minutes each
 .PHONY: sine
 sine: all
 	@echo "sine at tt and ss_cold, logs in $(BUILD)/sine"
