@@ -23,12 +23,15 @@ where the tail fingers sit, so the tail copies it at the same drain voltage.
 A second unit under the same kind of cascode feeds a copy of two load fingers
 under two cascode fingers, which sets ``vbp``; the loads are eight such copies.
 There is no self-biased loop, so there is no start-up circuit: everything
-hangs from the bench current. (The reference amplifier below closes a loop,
-but it is biased from ``vbn`` and has no zero-current state.)
+hangs from the bench current. The reference amplifier below closes a loop,
+but it is biased from ``vbn`` and has no zero-current state.
 
 **Reference current.** A small amplifier forces ``vref`` across a 160 kohm
-``res_high_po`` resistor (5 uA; Miller-compensated, crossover 2 to 3 MHz with
-61 to 71 degrees of margin at the four corners). Mirrors of that current feed
+``res_high_po`` resistor (5 uA; Miller-compensated, crossover 2 to 3 MHz).
+Its loop is the only feedback loop of the bias network. The loop bench
+breaks it at ``rfbl``, a 0.3 ohm ``res_generic_m1`` link between the
+resistor and the amplifier's input, and the residue bench shows that it
+starts from the zero-supply ramp (see the results). Mirrors of that current feed
 the ``vcm_in`` string (21 uA) and the PMOS cascode bias (2.5 uA). Every
 resistor drop in the signal path's bias is therefore a resistor ratio times
 ``vref`` and does not follow the resistor corner (plus or minus 15 %).
@@ -96,8 +99,9 @@ Levels in amplification
 -----------------------
 
 From the loop bench's operating point at +/-0.5 V differential output in the
-whole sign-off run of CI, schematic. The summing-node level is set by the
-bench from ``vcm_in`` less the 0.39 V sampling shift.
+whole sign-off run of CI, schematic OTA on the extracted array. The
+summing-node level comes from the rig's transient frame at each corner (see
+Benches).
 
 .. list-table::
    :header-rows: 1
@@ -363,16 +367,22 @@ the real blocks: ``cdac1_array`` with ``cdac1_switch`` in amplification at
 code 63 with the dummy step applied, ``cdac2`` tracking as the load, and the
 bench supply, reference and ``ibias``. The floating summing nodes and the
 CMFB node get their DC level through 1e12 H chokes from bench sources, which
-are shorts at DC and open in the AC sweep; the summing-node level is set from
-``vcm_in`` less the 0.39 V sampling shift after a first operating point. It
-uses KLU, without which the operating point stalled at ss_hot.
+are shorts at DC and open in the AC sweep and the transient. Before the
+bench's own lines, the rig runs one frame as a transient from the operating
+point (tracking from 2 to 27 ns, code 32 with the dummy step, amplification
+from 35 ns) and sets the summing-node level from the summing nodes at 84 ns,
+less 0.12 of the output common mode's distance from vref; it prints the
+``rig:`` lines, and a failed measure or a level outside 0.5 to 1.2 V leaves
+the bench without figures. It uses KLU, without which the operating point
+stalled at ss_hot.
 
 ``benches/loop.sp`` breaks the residue loop at the OTA inputs and measures it
 by Tian's method with differential probes; the CM loop is broken at ``rlnk``
 (altered open) with a probe between ``cmc`` and ``cmg``. It sets the output
 to -0.5, 0 and +0.5 V differential with an offset source in the level path
 and prints ``pm_deg``, ``cm_pm_deg``, ``dc_gain_db`` (lowest of the three) and
-``gbw_mhz``, and the headroom table above. It prints no figure if an
+``gbw_mhz``, and the headroom table above. The reference amplifier's loop is
+broken at ``rfbl`` the same way and gives ``bias_pm_deg``. It prints no figure if an
 operating point falls back to the supply-at-zero state.
 
 ``benches/psrr.sp`` uses the same rig and runs two AC points at 1 MHz, one
