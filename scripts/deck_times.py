@@ -50,6 +50,17 @@ def deck_times(spec_folder):
     return table
 
 
+def total_minutes(spec_folder):
+    """Sum of every run's minutes, samples included."""
+    total = 0.0
+    for bench in Path(spec_folder).iterdir():
+        if bench.is_dir():
+            for run in bench.iterdir():
+                if run.is_dir():
+                    total += run_minutes(run)
+    return total
+
+
 def format_table(table, corners):
     lines = ["| Deck | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
@@ -78,6 +89,8 @@ def main(argv=None):
         return 1
     print("Minutes from command line to last log line, one ngspice thread a run:")
     print(format_table(table, args.corners.split(",")))
+    total = total_minutes(Path(args.out) / "spec")
+    print(f"all runs: {total:.0f} minutes in all, about {total / 2:.0f} on two cores")
     over = [f"{bench} at {corner}" for bench, by_corner in table.items()
             for corner, (worst, _) in by_corner.items() if worst >= BOUND_MIN]
     print(f"decks at or over {BOUND_MIN:.0f} minutes: " + (", ".join(over) if over else "none"))

@@ -54,6 +54,13 @@ class DeckTimes(unittest.TestCase):
         self.assertAlmostEqual(table["residue"]["ss_hot"][0], 1.0)
         self.assertAlmostEqual(table["residue"]["ss_cold"][0], 2.0)
 
+    def test_total_adds_every_run(self):
+        print("deck times: the total adds samples and corners")
+        make_run(self.root, "psrr", "tt_sample_1", 1000, 30)
+        make_run(self.root, "psrr", "tt_sample_2", 1000, 90)
+        make_run(self.root, "residue", "ss_hot", 1000, 120)
+        self.assertAlmostEqual(deck_times.total_minutes(Path(self.root) / "spec"), 4.0)
+
     def test_missing_log_fails(self):
         print("deck times: a run with no log fails")
         make_run(self.root, "staircase", "tt", 1000, 60)
