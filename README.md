@@ -115,21 +115,31 @@ output is unknown after reset.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/staircase.sp` | whole converter, eight DC inputs from -0.79 to +0.79 V after two warm-up conversions, comp1 with its 15 mV offset | `max_error_lsb`, `power_mw`, each code, `stage2_min`, `stage2_max` |
-| `benches/ripple.sp` | whole converter, eight code-centre inputs without and then with 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb` |
-| `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers | `settle_error_mv`, `gain`, `settle_error_0p45_mv` |
-| `benches/loop.sp` | OTA in the amplification configuration, Tian's method | `pm_deg`, `cm_pm_deg`, `dc_gain_db`, `gbw_mhz` |
+| `benches/staircase.sp`, `staircase_high.sp` | whole converter, eight DC inputs from -0.79 to +0.79 V counted from the sixth conversion after reset, comp1 with a -15 mV (`staircase`) or +15 mV (`staircase_high`) threshold shift | `max_error_lsb`, `power_mw`, each code, `stage2_min`, `stage2_max` |
+| `benches/staircase_mismatch.sp` | the same with no added offset, four mismatch seeds at tt | `max_error_lsb` |
+| `benches/ripple.sp` | whole converter, eight code-centre inputs on the corner's supply, after a 30 mV DC step, and under 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb`, `dc_step_shift_lsb` |
+| `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers, from the supply ramp | `settle_error_mv`, `gain`, `settle_error_0p45_mv`, `bias_error_mv` |
+| `benches/residue_gain.sp` | the same circuit, a shorter run for the gain alone, ten mismatch samples a corner | `gain` |
+| `benches/loop.sp` | OTA in the amplification configuration at the level that a transient frame finds, Tian's method on the residue, CM and bias loops | `pm_deg`, `cm_pm_deg`, `bias_pm_deg`, `dc_gain_db`, `gbw_mhz` |
 | `benches/psrr.sp` | the same configuration, 1 MHz on vdda, 20 mismatch samples | `psrr_db` |
-| `benches/switch_ron.sp` | stage-1 switches over their signal range; no row uses it, so it runs only by hand with `signoff sim` | `ron_*` |
+| `benches/comp2.sp` | comp2 on the real stage-2 DAC, last decision bisected after two searches | `resolve_steps` |
+| `benches/comp1_offset.sp` | comp1's offset by bisection, 20 mismatch samples a corner | `offset_abs_mv` |
+| `benches/sampling.sp` | the stage-1 sampling network alone, a 3.53 MHz full-scale sine through 50 ohm | `sndr_db` |
+| `benches/cdac1_weights.sp` | the extracted stage-1 array alone (`signoff/cdac1_array.toml`) | `beta`, `max_weight_error_lsb` |
+| `benches/switch_ron.sp`, `comp1.sp`, `comp2_char.sp`, `sine.sp` | characterisation that no row uses; run by hand with `signoff sim`, or `make sine` | |
 | `make logic-bench` | `tb/ctrl_tb.sv` in Icarus | `failures`, `reset_unknown_outputs` |
 
 The converter decks share `benches/converter_rig.sp`: vdda through 0.5 ohm
 and vref through 10 ohm, both ramped from zero, 10 uA into ibias, the input
 through 50 ohm a side, and the clock with 100 ps edges through 50 ohm. The
 logic runs in d_cosim behind bridges with explicit delays. The measurement
-scripts `benches/staircase_post.py` and `benches/ripple_post.py` have their
-tests in `tests/`. Every run uses one ngspice thread; the mismatch samples
-have fixed seeds.
+scripts (`benches/*_post.py`) have their tests in `tests/`. Every run uses
+one ngspice thread; the mismatch samples have fixed seeds.
+
+`make crossed` runs the block benches at the corners that the locked set
+leaves out: ss at -40 C and 1.98 V, ff at 105 C and 1.62 V, ff at -40 C, and
+ss and ff transistors with the opposite resistor and capacitor corners
+(`sweeps/crossed.toml`). Its results are in the design review note.
 
 ## Run time
 
