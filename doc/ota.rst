@@ -49,10 +49,14 @@ is about 30 kohm.
 the loads get the same drain room at every corner and any extra supply goes
 to the cascodes.
 
-**CMFB.** Two 30 fF sense caps join the outputs at ``cmc``, which drives the
-eight controlled tail units. Two equal refresh caps sit between ``vref`` and
+**CMFB.** Two 15 fF sense caps join the outputs at ``cmc``, which drives the
+eight controlled tail units. Two 45 fF refresh caps sit between ``vref`` and
 ``vbn`` while ``rst`` is high and across the sense caps while ``rst`` is low,
-so the error halves each conversion. All its switches are lvt transmission
+so a quarter of the stored error is left after each conversion. In
+amplification each output sees 60 fF to ``cmc``. The split is set by the
+start-up: the converter decks take their first code about 720 ns after the
+supply ramp starts (see the note on the staircase's first code at ss_cold).
+All its switches are lvt transmission
 gates (n 1/0.15, p 2/0.35, 14.5 kohm worst at ss_cold over 0.4 to 1.3 V). A
 0.3 ohm ``res_generic_m1`` link joins ``cmc`` to the tail gates ``cmg``; it is
 there so that the loop bench can break the CM loop.
@@ -390,7 +394,34 @@ about five conversions at tt and eight at ss_hot, and the summing-node level
 within 10 mV after six at tt and ten at ss_hot (scratch transient). ``vcm_in``
 is within 5 mV of its final value after four conversions at tt and eight at
 ss_hot. Benches of the whole converter should let about 2 us pass after the
-supply ramp before they judge anything.
+supply ramp before they judge anything. Those figures predate the split of
+the CMFB caps into 15 fF and 45 fF.
+
+With the split, a scratch copy of ``signoff sim signoff/skorvi.toml
+staircase --corner ss_cold`` (extracted stage-1 array) gives the following
+output common mode at stage 2's sampling edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - 1
+     - 2
+     - 3
+     - 5
+     - 9
+   * - Equal sense and refresh caps (V)
+     - 1.113
+     - 1.012
+     - 0.834
+     - 0.800
+     - 0.792
+   * - 15 fF sense, 45 fF refresh (V)
+     - 1.127
+     - 0.947
+     - 0.778
+     - 0.787
+     - 0.789
 
 While the stage tracks, the OTA inputs sit at ``vcm_in``: the input pair goes
 into triode, the tail node rises to 0.33 to 0.34 V and the shorted outputs'

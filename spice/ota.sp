@@ -62,8 +62,8 @@ xsn outp rstd outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 xsp outp rstb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xsn
 
 * cmfb: sense caps from the outputs, refresh caps moved between (vref, tail bias) and the sense caps
-xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ 30 fF: small load on the output
-xcsp csap csbp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ equal to the sense cap: error halves each conversion
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ 15 fF: with the refresh cap, 60 fF senses in amplification
+xcsp csap csbp sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57  $ three sense caps: a quarter of the stored error is left after each conversion
 xtapn outp rstb csap vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 14.5 kohm worst at ss_cold, far faster than needed
 xtapp outp rstd csap vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtapn
 xtbpn csbp rstb cmc vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtapn
@@ -72,8 +72,8 @@ xtcpn csap rstd vref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xtcpp csap rstb vref vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtapn
 xtdpn csbp rstd vbn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtapn
 xtdpp csbp rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtapn
-xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ as xccp
-xcsn csan csbn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ as xcsp
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ as xccp
+xcsn csan csbn sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57  $ as xcsp
 xtann outn rstb csan vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtapn
 xtanp outn rstd csan vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtapn
 xtbnn csbn rstb cmc vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtapn
