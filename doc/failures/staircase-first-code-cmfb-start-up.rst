@@ -57,8 +57,8 @@ With the extracted stage-1 array (the other blocks from their schematics),
      - 0
 
 The same command for ``staircase_high`` (+15 mV) gave 0.71 LSB with codes
-6, 159, 319, 466, 556, 703, 863 and 1017, and an earlier run of it 1.75 LSB
-with 7 at -0.79 V. In every case the middle codes read low against the line
+6, 159, 319, 466, 556, 703, 863 and 1017. An earlier run of that command gave
+1.75 LSB with 7 at -0.79 V. In every case the middle codes read low against the line
 through the two end codes.
 
 Cause
@@ -67,13 +67,15 @@ Scratch copies of both runs saved the summing nodes, ``vcm_in``, every
 bottom plate, the OTA outputs, the stage-2 top plates and the decisions, and
 each conversion was compared with the ideal converter at its input.
 
-Stage 1 is not the cause. Every bottom plate sampled its input within
-0.01 mV, every DAC level sat within 0.1 mV of vref or vssa at stage 2's
-sampling edge, and the OTA output in frames 3 to 9 was
-7 (vin - vdac) - 10.1 +/- 0.4 mV whatever the code. Stage 2 converted
-those residues with its comparator right at every decision, and the final
-top-plate difference put each stage-2 value 0.67 to 1.16 LSB below the ideal
-one.
+Stage 1 is not the cause. The bit-5 and bit-0 plates sampled the input
+within 0.01 mV, the DAC level read from the bottom plates at stage 2's
+sampling edge was within 0.07 mV of ideal, and the OTA output in frames 3 to
+9 was 7 (vin - vdac) less 9.7 to 10.5 mV whatever the code. In those frames
+comp2 decided every bit on the right side but one, which went high from
+-0.8 mV, inside its known trip error. The final top-plate difference put
+each stage-2 value 0.67 to 1.16 LSB below the ideal one: the fixed offset
+below, and a stage-2 gain 1.2% above its nominal 7 LSB a step at the OTA
+output.
 
 The first counted code is the exception. The deck takes it from frame 2,
 about 720 ns after the supply ramp starts. The OTA's switched-capacitor CMFB
@@ -114,10 +116,8 @@ high from -4.7 mV (half a step). A first code that is one or two high lifts
 the low end of the fit line, which pulls every middle code down by half of
 that.
 
-The rest of the error is quantisation. The stage-2 values sit about 0.9 LSB
-below ideal (the offset below), so four inputs whose ideal codes are whole
-numbers (-0.55, -0.30, +0.30 and +0.55 V) read a code lower than ideal, while
-the two end codes lose only 0.4 and 0.6. This alone gives -0.5 to -0.8 LSB
+Without that error the codes follow the ideal converter with its fixed
+offset, and the quantisation of these eight inputs gives up to about 0.6 LSB
 after the fit.
 
 Fix
@@ -168,9 +168,11 @@ What is left
   116.6 fF to ``vssa`` and the substrate, ``xn`` 108.4 fF. The summing
   nodes' common mode falls by about 0.38 V from sampling to amplification,
   so the 8.2 fF difference leaves about 3.1 fC on the 0.24 pF flip section,
-  about -13 mV at the output. Because that charge follows the common mode,
-  it is also the way by which ``vcm_in`` reaches the residue. The fix
-  belongs in the array's layout.
+  about -13 mV at the output, most of the -10 mV seen. Because that charge
+  follows the common mode, it is a likely path by which ``vcm_in`` reaches
+  the residue (about 3% of its change, against the 5% in the note on the
+  ``vcm_in`` creep). The fix belongs in the array's layout, which this
+  repair does not touch.
 - ``redundancy_high`` reads 80 at ss_cold after the fix (at least 81). The
   deck's highest stage-2 code at ss_cold came from +0.07 V. Its fifth comp1
   decision is taken with the summing nodes 15.94 mV apart in both runs,
