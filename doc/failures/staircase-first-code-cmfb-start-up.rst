@@ -151,7 +151,6 @@ amplification do not change, because the two caps are in parallel there.
      - 5, 158, 318, 466, 555, 702, 862, 1016
      - 61 70 70 74 67 70 70 80
      - 0.570
-
    * - ``staircase``, ss_hot
      - 6, 159, 319, 466, 555, 703, 863, 1016
      - 46 55 55 58 51 55 55 64
@@ -170,14 +169,16 @@ amplification do not change, because the two caps are in parallel there.
      - 0.279
 
 Each row was printed by ``signoff sim signoff/skorvi.toml DECK --corner
-CORNER``. The code at -0.55 V in ``staircase_high`` at ss_hot is one below
-the other deck's at that corner, which gives its 1.42 LSB; its cause was not
-looked for. The residue bench at ss_hot on the extracted array gives
+CORNER``. In a scratch copy of the ss_cold ``staircase`` run, the output
+common mode at stage 2's sampling edge is 0.947 V in frame 2 and 0.778 V in
+frame 3 (final 0.789 V). Frame 2's stage-2 top plates sit at 0.755 V, and
+comp2 decides every bit of every conversion on the right side.
+
+The code at -0.55 V in ``staircase_high`` at ss_hot is one below the other
+deck's at that corner, which gives its 1.42 LSB; its cause was not looked
+for. The residue bench at ss_hot on the extracted array gives
 ``settle_error_mv`` 0.965 (1.005 before the split) and ``gain`` 7.9728
-(7.9737), and the loop bench at ss_cold gives ``cm_pm_deg`` 80.9. In a scratch copy of the ss_cold ``staircase`` run, frame 2's
-output common mode at stage 2's sampling edge is 0.947 V in frame 2 and
-0.778 V in frame 3 (final 0.789 V). Frame 2's stage-2 top plates sit at
-0.755 V, and comp2 decides every bit of every conversion on the right side.
+(7.9737), and the loop bench at ss_cold gives ``cm_pm_deg`` 80.9.
 
 What is left
 ------------
