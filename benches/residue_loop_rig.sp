@@ -71,15 +71,16 @@ blcm lcm 0 v=(v(voutp)+v(voutn))/2+v(ncm0)
 lcm xota.cmc lcm 1e12
 
 * Summing-node level and CMFB step from the circuit
-* This control block runs before the bench's own. A level outside 0.5 to
-* 1.2 V, or a failed measure, leaves rig_ok at 0 and the bench prints no
-* figure.
+* This control block runs before the bench's own. The transient's operating
+* point gives the CMFB step, the tail bias less vref, and its end gives the
+* level. A level outside 0.5 to 1.2 V, or a failed measure, leaves rig_ok at
+* 0 and the bench prints no figure.
 .control
 set rig_ok = 0
-op
-let step = v(xota.vbn) - v(vref)
-alter vcm0 dc = $&step
 tran 1n 85n
+let vbn0 = v(xota.vbn)
+let vref0 = v(vref)
+let step = vbn0[0] - vref0[0]
 let xpl = -1
 let xnl = -1
 let vopl = -1
@@ -97,6 +98,7 @@ echo "rig: summing nodes $&xpl and $&xnl V, outputs $&vopl and $&vonl V, vcm_in 
 echo "rig: summing-node level $&level V, sampling shift $&shift V"
 if level > 0.5 & level < 1.2 & vcml > 0.5
   alter vxlevel dc = $&level
+  alter vcm0 dc = $&step
   set rig_ok = 1
 end
 destroy all

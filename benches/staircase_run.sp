@@ -5,13 +5,13 @@
 .include $ROOT/benches/converter_rig.sp
 
 * Inputs, one a conversion, ascending
-* Frames 0 to 4 convert the first input while the bias network, vcm_in and
-* the OTA's common-mode loop settle after power-up; frames 5 to 12 give the
+* Frames 0 to 2 convert the first input while the bias network, vcm_in and
+* the OTA's common-mode loop settle after power-up; frames 3 to 10 give the
 * eight codes. Each input changes at cycle 5
 * of the conversion before its own, while stage 1 converts, and has 12 cycles
 * to settle before it is tracked.
 .param v0=-0.79 v1=-0.55 v2=-0.30 v3=-0.07 v4=0.07 v5=0.30 v6=0.55 v7=0.79
-.param tin={tr+4*T+5*tframe}
+.param tin={tr+4*T+3*tframe}
 vdiff vdiff 0 pwl(0 {v0}
 + {tin+0*tframe} {v0} {tin+0*tframe+1n} {v1}
 + {tin+1*tframe} {v1} {tin+1*tframe+1n} {v2}
@@ -25,49 +25,49 @@ vquiet vdd_return 0 0
 * comp1 offset, read by the control lines
 voffset offset_level 0 dc {comp1_offset}
 
-.tran 1n {tr+215*T}
+.tran 1n {tr+183*T}
 
 * Inputs at their sampling edges, 2.5 of each frame
-.meas tran vin_0 find v(vdiff) at={tr+1.5*T+5*tframe}
-.meas tran vin_1 find v(vdiff) at={tr+1.5*T+6*tframe}
-.meas tran vin_2 find v(vdiff) at={tr+1.5*T+7*tframe}
-.meas tran vin_3 find v(vdiff) at={tr+1.5*T+8*tframe}
-.meas tran vin_4 find v(vdiff) at={tr+1.5*T+9*tframe}
-.meas tran vin_5 find v(vdiff) at={tr+1.5*T+10*tframe}
-.meas tran vin_6 find v(vdiff) at={tr+1.5*T+11*tframe}
-.meas tran vin_7 find v(vdiff) at={tr+1.5*T+12*tframe}
+.meas tran vin_0 find v(vdiff) at={tr+1.5*T+3*tframe}
+.meas tran vin_1 find v(vdiff) at={tr+1.5*T+4*tframe}
+.meas tran vin_2 find v(vdiff) at={tr+1.5*T+5*tframe}
+.meas tran vin_3 find v(vdiff) at={tr+1.5*T+6*tframe}
+.meas tran vin_4 find v(vdiff) at={tr+1.5*T+7*tframe}
+.meas tran vin_5 find v(vdiff) at={tr+1.5*T+8*tframe}
+.meas tran vin_6 find v(vdiff) at={tr+1.5*T+9*tframe}
+.meas tran vin_7 find v(vdiff) at={tr+1.5*T+10*tframe}
 
 * Codes, half a cycle into the valid strobe of the next frame
-.meas tran code_0 find v(codeval) at={tr+6.5*T+6*tframe}
-.meas tran code_1 find v(codeval) at={tr+6.5*T+7*tframe}
-.meas tran code_2 find v(codeval) at={tr+6.5*T+8*tframe}
-.meas tran code_3 find v(codeval) at={tr+6.5*T+9*tframe}
-.meas tran code_4 find v(codeval) at={tr+6.5*T+10*tframe}
-.meas tran code_5 find v(codeval) at={tr+6.5*T+11*tframe}
-.meas tran code_6 find v(codeval) at={tr+6.5*T+12*tframe}
-.meas tran code_7 find v(codeval) at={tr+6.5*T+13*tframe}
-.meas tran valid_0 find v(valid_a) at={tr+6.5*T+6*tframe}
-.meas tran valid_1 find v(valid_a) at={tr+6.5*T+7*tframe}
-.meas tran valid_2 find v(valid_a) at={tr+6.5*T+8*tframe}
-.meas tran valid_3 find v(valid_a) at={tr+6.5*T+9*tframe}
-.meas tran valid_4 find v(valid_a) at={tr+6.5*T+10*tframe}
-.meas tran valid_5 find v(valid_a) at={tr+6.5*T+11*tframe}
-.meas tran valid_6 find v(valid_a) at={tr+6.5*T+12*tframe}
-.meas tran valid_7 find v(valid_a) at={tr+6.5*T+13*tframe}
+.meas tran code_0 find v(codeval) at={tr+6.5*T+4*tframe}
+.meas tran code_1 find v(codeval) at={tr+6.5*T+5*tframe}
+.meas tran code_2 find v(codeval) at={tr+6.5*T+6*tframe}
+.meas tran code_3 find v(codeval) at={tr+6.5*T+7*tframe}
+.meas tran code_4 find v(codeval) at={tr+6.5*T+8*tframe}
+.meas tran code_5 find v(codeval) at={tr+6.5*T+9*tframe}
+.meas tran code_6 find v(codeval) at={tr+6.5*T+10*tframe}
+.meas tran code_7 find v(codeval) at={tr+6.5*T+11*tframe}
+.meas tran valid_0 find v(valid_a) at={tr+6.5*T+4*tframe}
+.meas tran valid_1 find v(valid_a) at={tr+6.5*T+5*tframe}
+.meas tran valid_2 find v(valid_a) at={tr+6.5*T+6*tframe}
+.meas tran valid_3 find v(valid_a) at={tr+6.5*T+7*tframe}
+.meas tran valid_4 find v(valid_a) at={tr+6.5*T+8*tframe}
+.meas tran valid_5 find v(valid_a) at={tr+6.5*T+9*tframe}
+.meas tran valid_6 find v(valid_a) at={tr+6.5*T+10*tframe}
+.meas tran valid_7 find v(valid_a) at={tr+6.5*T+11*tframe}
 
 * Stage-1 codes, read in amplification
-.meas tran stage1_0 find v(stage1val) at={tr+11*T+5*tframe}
-.meas tran stage1_1 find v(stage1val) at={tr+11*T+6*tframe}
-.meas tran stage1_2 find v(stage1val) at={tr+11*T+7*tframe}
-.meas tran stage1_3 find v(stage1val) at={tr+11*T+8*tframe}
-.meas tran stage1_4 find v(stage1val) at={tr+11*T+9*tframe}
-.meas tran stage1_5 find v(stage1val) at={tr+11*T+10*tframe}
-.meas tran stage1_6 find v(stage1val) at={tr+11*T+11*tframe}
-.meas tran stage1_7 find v(stage1val) at={tr+11*T+12*tframe}
+.meas tran stage1_0 find v(stage1val) at={tr+11*T+3*tframe}
+.meas tran stage1_1 find v(stage1val) at={tr+11*T+4*tframe}
+.meas tran stage1_2 find v(stage1val) at={tr+11*T+5*tframe}
+.meas tran stage1_3 find v(stage1val) at={tr+11*T+6*tframe}
+.meas tran stage1_4 find v(stage1val) at={tr+11*T+7*tframe}
+.meas tran stage1_5 find v(stage1val) at={tr+11*T+8*tframe}
+.meas tran stage1_6 find v(stage1val) at={tr+11*T+9*tframe}
+.meas tran stage1_7 find v(stage1val) at={tr+11*T+10*tframe}
 
 * Power after start-up, six whole conversions
-.meas tran isupply avg i(vsupply) from={tr+95*T} to={tr+191*T}
-.meas tran iref avg i(vrefsrc) from={tr+95*T} to={tr+191*T}
+.meas tran isupply avg i(vsupply) from={tr+63*T} to={tr+159*T}
+.meas tran iref avg i(vrefsrc) from={tr+63*T} to={tr+159*T}
 .meas tran power_mw param='-1e3*(vdd*isupply + 0.8*iref)'
 
 

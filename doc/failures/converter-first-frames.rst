@@ -32,7 +32,11 @@ stage's levels have settled.
 
 Fix
 ---
-The staircase and ripple decks convert their first input five times and
-count codes from the sixth conversion after reset. The staircase with
-comp1's offset positive at ss_cold then gives 0.71 LSB. The converter's
-codes are valid from the sixth conversion after the supplies are up.
+Two changes. The OTA's CMFB now keeps a quarter of its stored error from one
+conversion to the next instead of half (see the note on the first code and
+the CMFB start-up). The staircase and ripple decks convert their first input
+three times and count codes from the fourth conversion after reset. With
+the first decks counted from the sixth conversion, the staircase at every
+corner and both offset signs read 0.28 to 0.71 LSB, and the ripple deck
+shifted no code at tt and ss_hot. The converter's codes are valid from the
+fourth conversion after the supplies are up.
