@@ -166,7 +166,7 @@ crossed corners. Each case was repaired as below.
        decisions follow the supply, and codes taken while ``vcm_in`` and the
        OTA's output common mode still settled after power-up (see the notes
        on the ``vcm_in`` creep and the first frames). The converter decks now
-       count codes from the sixth conversion.
+       count codes from the fourth conversion.
      - Row ``ripple`` at every corner. The ripple deck prints
        ``dc_step_shift_lsb``, the shift that a 30 mV DC step of vdda alone
        gives, with no row.

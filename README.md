@@ -115,7 +115,7 @@ output is unknown after reset.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/staircase.sp`, `staircase_high.sp` | whole converter, eight DC inputs from -0.79 to +0.79 V counted from the sixth conversion after reset, comp1 with a -15 mV (`staircase`) or +15 mV (`staircase_high`) threshold shift | `max_error_lsb`, `power_mw`, each code, `stage2_min`, `stage2_max` |
+| `benches/staircase.sp`, `staircase_high.sp` | whole converter, eight DC inputs from -0.79 to +0.79 V counted from the fourth conversion after reset, comp1 with a -15 mV (`staircase`) or +15 mV (`staircase_high`) threshold shift | `max_error_lsb`, `power_mw`, each code, `stage2_min`, `stage2_max` |
 | `benches/staircase_mismatch.sp` | the same with no added offset, four mismatch seeds at tt | `max_error_lsb` |
 | `benches/ripple.sp` | whole converter, eight code-centre inputs on the corner's supply, after a 30 mV DC step, and under 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb`, `dc_step_shift_lsb` |
 | `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers, from the supply ramp | `settle_error_mv`, `gain`, `settle_error_0p45_mv`, `bias_error_mv` |
