@@ -9,19 +9,24 @@ sample. It is one subcircuit, ``ota``, in ``spice/ota.sp``.
 Design
 ------
 
-**Core.** An ``nfet_01v8_lvt`` input pair (W 72, L 0.5, 80 uA a side, weak
-inversion) drives standard-vt NMOS cascodes (W 80, L 1). The loads are
-standard-vt PMOS (W 140, L 2) under lvt PMOS cascodes (W 140, L 1). The tail
-is 18 units of the ibias unit: ten on the bias line ``vbn``, eight on the CMFB
-node. Every matched device is built from the same finger width as its
-reference.
+**Core.** An ``nfet_01v8_lvt`` input pair (W 81, L 0.5, 90 uA a side, weak
+inversion) drives standard-vt NMOS cascodes (W 90, L 1). The loads are
+standard-vt PMOS (W 157.5, L 2) under lvt PMOS cascodes (W 157.5, L 1). The
+tail is 18 units of the ibias unit: nine on the bias line ``vbn``, nine on
+the CMFB node. With the CMFB node at ``vbn`` the tail carries exactly the
+loads' 180 uA, so the outputs sit at their target. The first build had eight
+load copies (80 uA a side) over a tail of 18 units, which left the outputs
+11 to 25 mV below vref, room that the NMOS side could not spare at ff_hot,
+and its residue settled to 1.02 mV at ss_hot on the extracted array (see
+the note on the OTA at ff_hot). Every matched device is built from the same
+finger width as its reference.
 
 **Bias.** The 10 uA into ``ibias`` runs through a low-voltage cascode: a
 19 kohm resistor from the pin to ``vbn``, a cascode gated by the pin, and the
 unit (W 4, L 0.5) gated by ``vbn``. The unit's drain sits 0.15 to 0.19 V up,
 where the tail fingers sit, so the tail copies it at the same drain voltage.
 A second unit under the same kind of cascode feeds a copy of two load fingers
-under two cascode fingers, which sets ``vbp``; the loads are eight such copies.
+under two cascode fingers, which sets ``vbp``; the loads are nine such copies.
 There is no self-biased loop, so there is no start-up circuit: everything
 hangs from the bench current. The reference amplifier below closes a loop,
 but it is biased from ``vbn`` and has no zero-current state.

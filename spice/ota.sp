@@ -8,7 +8,7 @@ xmbc vbn ibias nbt vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xmb0 nbt vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA unit; every tail finger is one of these
 xmb1 nbl vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA unit into the load copy
 xmb1c vbp ibias nbl vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xmbc
-xmpb ypb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=17.5 l=2 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16  $ two load fingers: the loads are 8 copies of this
+xmpb ypb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=17.5 l=2 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16  $ two load fingers: the loads are 9 copies of this
 xmpbc vbp vcp ypb vdda sky130_fd_pr__pfet_01v8_lvt w=17.5 l=1 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16  $ two cascode fingers: the copy sees the loads' drain voltage
 
 * reference current vref/rv for the string and the pmos cascode bias
@@ -38,18 +38,18 @@ xmr1 vgr vgr sr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22
 xrt sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: the tail sits near its saturation edge, the pair gets the rest
 
 * tail
-xmt1 s vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ ten units, fixed
-xmt2 s cmg vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ eight units, set by the CMFB
+xmt1 s vbn vssa vssa sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9  $ nine units, fixed: with xmt2 at vbn the tail carries the loads' 180 uA, so the outputs sit at vref
+xmt2 s cmg vssa vssa sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9  $ nine units, set by the CMFB
 
 * input pair, cascodes, loads
-xm1 dn inp s vssa sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ 80 uA in weak inversion: gm 1.5 mS at tt; L=0.5 for gm/gds
-xm2 dp inn s vssa sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ as xm1
-xm3 outn vcn dn vssa sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ wide and long: gm/gds above 40 at 0.2 V vds, hot
-xm4 outp vcn dp vssa sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ as xm3
-xm5 outn vcp yn vdda sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=16 ad=20.3 as=22.84 pd=144.6 ps=162.7  $ lvt for the 1.05 V output at 1.62 V
-xm6 outp vcp yp vdda sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=16 ad=20.3 as=22.84 pd=144.6 ps=162.7  $ as xm5
-xm7 yn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=140 l=2 nf=16 ad=20.3 as=22.84 pd=144.6 ps=162.7  $ standard-vt: gm/gds 82 to 174 at 0.3 V vsd, where lvt gives 17 to 52
-xm8 yp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=140 l=2 nf=16 ad=20.3 as=22.84 pd=144.6 ps=162.7  $ as xm7
+xm1 dn inp s vssa sky130_fd_pr__nfet_01v8_lvt w=81 l=0.5 nf=9 ad=13.05 as=13.05 pd=92.9 ps=92.9  $ 90 uA in weak inversion, nine fingers at the replica's density; L=0.5 for gm/gds
+xm2 dp inn s vssa sky130_fd_pr__nfet_01v8_lvt w=81 l=0.5 nf=9 ad=13.05 as=13.05 pd=92.9 ps=92.9  $ as xm1
+xm3 outn vcn dn vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ wide and long: gm/gds above 40 at 0.2 V vds, hot
+xm4 outp vcn dp vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ as xm3
+xm5 outn vcp yn vdda sky130_fd_pr__pfet_01v8_lvt w=157.5 l=1 nf=18 ad=22.84 as=25.38 pd=162.7 ps=180.8  $ lvt for the 1.05 V output at 1.62 V
+xm6 outp vcp yp vdda sky130_fd_pr__pfet_01v8_lvt w=157.5 l=1 nf=18 ad=22.84 as=25.38 pd=162.7 ps=180.8  $ as xm5
+xm7 yn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=157.5 l=2 nf=18 ad=22.84 as=25.38 pd=162.7 ps=180.8  $ standard-vt: gm/gds 82 to 174 at 0.3 V vsd, where lvt gives 17 to 52
+xm8 yp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=157.5 l=2 nf=18 ad=22.84 as=25.38 pd=162.7 ps=180.8  $ as xm7
 
 * rst drivers
 xi1n rstb rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum input load

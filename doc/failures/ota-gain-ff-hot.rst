@@ -27,6 +27,14 @@ taken back.
 
 Fix
 ---
-Not made yet; the row stays in ``signoff/pending`` with its best figure. A
-buffered common-mode target, or a CMFB whose tail split leaves the output
-common mode at vref at ff_hot, would give the NMOS side its room.
+The low output common mode came from the core itself: eight load copies
+(80 uA a side) sat over a tail of 18 units (180 uA), so the CMFB had to pull
+its eight units below ``vbn`` to shed 20 uA, and the outputs settled 11 to
+25 mV below vref. A balanced tail alone (eight and eight units, 160 uA)
+gave 61.7 dB at ff_hot on the loop bench. The OTA now has nine load copies
+(90 uA a side) over the 18 units, with the pair, the NMOS cascodes and the
+PMOS loads and cascodes scaled with the current at the same density. This
+also answered the residue settling at ss_hot on the extracted array, which
+had read 1.005 to 1.021 mV: the 90 uA core reads 0.82 mV there (residue
+bench, ``signoff sim signoff/skorvi.toml residue --corner ss_hot`` on a copy
+of the project). The figures at every corner are in the OTA note.
