@@ -494,7 +494,8 @@ BENCH --corner CORNER``).
 Wire loads
 ----------
 
-The array carries 40 fF of estimated wire on each summing node and, on each
-bottom-plate net, 2 fF plus 0.1 fF a cell. The switch block carries 20 fF on
-``vcm_in`` and 15 to 30 fF on its long control nets. These are estimates
-until the array is drawn and extracted.
+The array is drawn (see the array note), and every converter and residue
+bench simulates its extracted netlist, so its wiring comes from the
+extraction and ``spice/cdac1_array.sp`` carries none. The switch block still
+carries its estimates: 20 fF on ``vcm_in``, 10 fF on each input-switch
+control net, 40 fF on each bootstrapped gate net and 15 fF on ``conv``.
