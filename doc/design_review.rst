@@ -162,11 +162,13 @@ crossed corners. Each case was repaired as below.
        low, and a 30 mV DC change of vdda moved staircase codes by up to
        2 LSB at ss_hot.
      - serious
-     - Two causes: comp2's code-dependent kick (L1), which made small stage-2
-       decisions follow the supply, and codes taken while ``vcm_in`` and the
-       OTA's output common mode still settled after power-up (see the notes
-       on the ``vcm_in`` creep and the first frames). The converter decks now
-       count codes from the fourth conversion.
+     - Three causes, each fixed: comp2's code-dependent kick (L1), which
+       left its small decisions to the plates' drive; the OTA's CMFB, which
+       kept half of its start-up error from one conversion to the next (a
+       quarter now); and codes counted while ``vcm_in`` and the output common
+       mode still settled after power-up (the decks now count from the
+       fourth conversion). See the notes on the first code and the CMFB, the
+       first frames, and the ``vcm_in`` creep.
      - Row ``ripple`` at every corner. The ripple deck prints
        ``dc_step_shift_lsb``, the shift that a 30 mV DC step of vdda alone
        gives, with no row.
