@@ -158,11 +158,12 @@ echo "bias loop: low-frequency loop gain $&tb0 dB, crossover $&fcb Hz, phase mar
 alter itb ac = 0
 
 * headroom: Vds less Vdsat of the tail, input pair, cascodes and loads (worse side of each pair),
-* at -0.5, 0 and +0.5 V differential output, with the input common mode moved by -50, 0 and +50 mV
+* at -0.5 V differential output, the worse side's swing, with the input common mode moved by
+* -50, 0 and +50 mV; the gain at +0.5 and 0 V is in the open-loop lines above
 echo "margins (V):  cm shift  vod   tail  pair  ncasc pcasc load, open-loop gain"
 foreach dcm -0.05 0 0.05
   alter vxcm dc = $dcm
-  foreach target -0.5 0 0.5
+  foreach target -0.5
     let off = -0.12*$target
     set offv = "$&off"
     alter vxoff dc = $offv

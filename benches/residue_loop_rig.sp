@@ -4,7 +4,9 @@
 * With the default solver the operating point at ss_hot fell back to gmin
 * and source stepping and then to a transient operating point, which took
 * over ten minutes in some mismatch samples; KLU converges directly there.
-.options klu
+* The plain Newton start fails on this circuit at every corner, so the
+* operating points go straight to gmin stepping.
+.options klu noopiter
 
 * Supply, reference and bias
 vsup vsup 0 dc {vdd} ac 0

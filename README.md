@@ -37,32 +37,57 @@ with three bits of redundancy:
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the
-whole sign-off run that CI makes, `signoff run signoff/skorvi.toml`, on the
-bench named. The staircase gives comp1 a 15 mV offset through its input
-device's threshold: negative at tt and ff_hot, positive at the slow corners.
+The stage-1 array is drawn (`scripts/draw_cdac1_array.py`) and clean in
+KLayout's and Magic's DRC and in LVS; every converter and residue bench
+simulates its extracted netlist, and the other blocks from their schematics.
+Every figure below is from one whole sign-off run of `make test` on a clean
+clone, the last before this text was written. The staircase decks give
+comp1 a 15 mV threshold shift, negative in `staircase` and positive in
+`staircase_high`, at every corner. Rows marked (project) are the project's
+own; the rest are the specification's.
 
 | Row | Bench figure | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `convert_tt`, `staircase` | `staircase.max_error_lsb` | at most 1.5 LSB | 1.16 | 0.85 | **2.77** | 0.65 |
-| `power` | `staircase.power_mw` | at most 0.8 mW | 0.465 | | | |
-| `settling` | `residue.settle_error_mv` | at most 1.0 mV | 0.018 | 0.669 | 0.121 | 0.444 |
-| `residue_gain` | `residue.gain` | 7.88 to 8.12 | 8.007 | 7.989 | 7.975 | 8.000 |
-| `loop_pm` | `loop.pm_deg` | at least 55 deg | 87.6 | 89.7 | 92.1 | 87.3 |
-| `cm_loop_pm` | `loop.cm_pm_deg` | at least 45 deg | 85.7 | 87.9 | 82.0 | 87.5 |
-| `ota_dc_gain` (project) | `loop.dc_gain_db` | at least 60 dB | 68.3 | 62.9 | 70.9 | 63.9 |
-| `ripple` | `ripple.code_shift_lsb` | at most 1 LSB | 1 | **2** | **2** | 1 |
-| `psrr` | `psrr.psrr_db`, worst of 20 samples | at least 40 dB | 80.0 | 76.4 | 78.5 | 75.5 |
-| `redundancy_low` (project) | `staircase.stage2_min` | at most 47 | 45 | | | 42 |
-| `redundancy_high` (project) | `staircase.stage2_max` | at least 81 | | 82 | 89 | |
+| `convert_tt`, `staircase` | `staircase.max_error_lsb` | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | 0.28 |
+| `staircase_offset_high` (project) | `staircase_high.max_error_lsb` | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | 0.28 |
+| `staircase_mismatch` (project) | `staircase_mismatch.max_error_lsb`, worst of 4 seeds | at most 1.5 LSB | 0.71 | | | |
+| `power` | `staircase.power_mw` | at most 0.8 mW | 0.502 | | | |
+| `settling` | `residue.settle_error_mv` | at most 1.0 mV | 0.026 | 0.823 | 0.098 | 0.045 |
+| `residue_gain` | `residue.gain` | 7.88 to 8.12 | 7.979 | 7.972 | 7.989 | 7.951 |
+| `residue_gain_mismatch` (project) | `residue_gain.gain`, worst of 10 samples | 7.88 to 8.12 | 7.924 | **7.659** | **7.760** | 7.937 |
+| `loop_pm` | `loop.pm_deg` | at least 55 deg | 87.8 | 89.8 | 92.3 | 87.6 |
+| `cm_loop_pm` | `loop.cm_pm_deg` | at least 45 deg | 83.8 | 84.6 | 77.0 | 83.9 |
+| `bias_loop_pm` (project) | `loop.bias_pm_deg` | at least 55 deg | 64.7 | 67.3 | 71.2 | 60.7 |
+| `ota_dc_gain` (project) | `loop.dc_gain_db` | at least 60 dB | 69.5 | 63.7 | 72.6 | 61.5 |
+| `bias_start` (project) | `residue.bias_error_mv` | at most 8 mV | 1.32 | 1.36 | 1.67 | 1.61 |
+| `ripple` | `ripple.code_shift_lsb` | at most 1 LSB | 0 | 0 | 0 | 0 |
+| (no row) | `ripple.dc_step_shift_lsb`, 30 mV DC step alone | | 0 | 0 | 0 | 1 |
+| `psrr` | `psrr.psrr_db`, worst of 20 samples | at least 40 dB | 77.5 | 73.7 | 80.1 | 65.4 |
+| `redundancy_low` (project) | `staircase.stage2_min` | at most 47 | 45 | 45 | 45 | 38 |
+| `redundancy_high` (project) | `staircase_high.stage2_max` | at least 81 | 83 | 83 | 87 | 86 |
+| `comp2_resolution` (project) | `comp2.resolve_steps` | at most 0.25 step | 0.011 | 0.048 | 0.116 | 0.014 |
+| `comp1_offset` (project) | `comp1_offset.offset_abs_mv`, worst of 20 samples | at most 15 mV | 6.55 | 6.85 | 6.15 | 6.75 |
+| `sampling_sndr` (project) | `sampling.sndr_db` | at least 68 dB | 80.4 | 73.2 | 75.1 | 78.0 |
 | `logic_bench`, `logic_reset` | `logic.failures`, `logic.reset_unknown_outputs` | 0 | 0, 0 | | | |
 
-Codes of the staircase at tt, from -0.79 to +0.79 V: 5, 158, 318, 467, 557,
-704, 865, 1018. Figures in bold miss their limit and are listed, with their
+The stage-1 array alone (`signoff/cdac1_array.toml`, extracted, corners tt,
+ss_cold and ff_hot):
+
+| Row | Bench figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `beta` | `cdac1_weights.beta` | at least 0.11 | 0.1147 | 0.1167 | 0.1121 |
+| `weight_error` | `cdac1_weights.max_weight_error_lsb` | at most 0.25 LSB | 0.041 | 0.033 | 0.053 |
+
+Codes of the staircase at tt, from -0.79 to +0.79 V: 5, 158, 318, 466, 555,
+702, 862, 1016. Codes are valid from the fourth conversion after the
+supplies are up. Figures in bold miss their limit and are listed, with their
 cause, in `signoff/pending`, which CI prints. So are the rows and parts not
 built yet: the real-number model and its agreement with the transistors, the
-stage-1 layout, the logic's OpenROAD flow, the planted faults and the
-datasheet.
+logic's OpenROAD flow, the model's planted fault, the logic's planted fault
+and the datasheet. The planted circuit fault (`tests/faults/ota_cascode_tap_swapped.patch`,
+which must fail `residue_gain` at every corner) and the planted layout fault
+(`tests/faults/cdac1_b5_on_flip_track.patch`, which must fail LVS) were
+both caught.
 
 ## Use
 
@@ -72,6 +97,7 @@ Python module, Python 3.11 and make. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that what failed is on the pending list. The converter is not signed off: its
 run ends in SIGNOFF OPEN, with the rows and parts of `signoff/pending` open.
+The stage-1 array's own configuration ends in SIGNOFF PASS.
 
 Run the converter at the typical corner and print its codes:
 
@@ -144,17 +170,35 @@ ss and ff transistors with the opposite resistor and capacitor corners
 ## Run time
 
 Each deck must stay below 15 minutes of CPU on one ngspice thread. The
-minutes below are from the whole sign-off run of a CI run on eight cores, as
-`scripts/deck_times.py` prints them at the end of `make signoff`: the time
-from each run's command line to the last line of its log. Each run has one
-thread and the runs never outnumber the cores, so this stands for its CPU
-time. That CI run took 10 minutes in all.
+minutes below are from the same whole run, as `scripts/deck_times.py`
+prints them at the end of `make signoff`: the time from each run's command
+line to the last line of its log. Each run has one thread and the runs never
+outnumber the cores, but the eight cores are hyper-threads, and a second
+`signoff sim` (the crossed corners, three runs at a time) shared the machine
+for most of the run, so these are wall minutes of a loaded machine, not CPU
+minutes. The whole `.ci/run` took 42.7 minutes.
 
 | Deck | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 4.1 | 3.9 | 4.0 | 4.1 |
-| ripple | 6.1 | 5.6 | 6.2 | 6.0 |
-| residue | 1.2 | 1.2 | 1.2 | 1.2 |
-| loop | 2.9 | 3.1 | 3.1 | 2.7 |
-| psrr, slowest of 20 samples | 0.3 | 0.2 | 0.3 | 0.3 |
+| staircase | 6.0 | 5.8 | 6.3 | 6.3 |
+| staircase_high | 6.6 | 6.1 | 6.3 | 6.5 |
+| staircase_mismatch, slowest of 4 | 6.2 | | | |
+| ripple | 14.6 | 13.9 | 14.7 | 14.6 |
+| residue | 1.7 | 1.6 | 1.7 | 1.7 |
+| residue_gain, slowest of 10 | 1.8 | 1.4 | 1.5 | 1.7 |
+| loop | 6.3 | 7.3 | 6.5 | 5.4 |
+| psrr, slowest of 20 | 1.9 | 1.3 | 1.5 | 2.0 |
+| comp2 | 1.0 | 1.0 | 1.0 | 1.1 |
+| comp1_offset, slowest of 20 | 0.2 | 0.2 | 0.2 | 0.3 |
+| sampling | 0.9 | 0.9 | 0.8 | 0.8 |
 | logic (`make logic-bench`, runs once) | 0.0 | | | |
+
+All runs add up to 323 minutes: psrr 82, ripple 58, residue_gain 57,
+the three staircase decks 74, loop 26 and the rest 26. Halved, that is about
+162 minutes on two cores if each run were as slow as here. A psrr sample run
+alone on the machine took 55 s against 1.3 minutes in the whole run, so a
+two-core machine should need about 115 minutes, close to the 120-minute
+bound. After that run the loop bench's headroom table was cut to the
+-0.5 V output and the AC rig's operating points were sent straight to gmin
+stepping, which change no figure: psrr at ss_hot alone went from 55 to 50 s,
+and the loop bench at ss_cold read the same figures in 3.1 minutes.
