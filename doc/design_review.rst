@@ -210,6 +210,97 @@ crossed corners. Each case was repaired as below.
      - Rows ``redundancy_low``, ``redundancy_high`` and
        ``staircase_offset_high`` at every corner.
 
+Crossed corners
+---------------
+
+The block benches were run once outside CI, by ``make crossed``, at the
+crossings that the specification's ranges allow and the four locked corners
+leave out. Each used the benches' own rows as its measure; the psrr and
+comp1-offset benches were called but judged nothing there, because their
+rows are mismatch rows and the sweep runs no samples. Every figure is from
+the extracted stage-1 array with the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ss, -40 C, 1.98 V
+     - ff, 105 C, 1.62 V
+     - ff, -40 C, 1.98 V
+     - ss, 27 C, 1.62 V, low R and C
+     - ff, 27 C, 1.98 V, high R and C
+     - Limit
+   * - ``residue.settle_error_mv``
+     - 0.978
+     - 0.348
+     - 0.410
+     - 0.109
+     - 0.220
+     - at most 1.0
+   * - ``residue.gain``
+     - 7.971
+     - 7.954
+     - 7.993
+     - 7.978
+     - 7.983
+     - 7.88 to 8.12
+   * - ``loop.pm_deg``
+     - 87.7
+     - 87.9
+     - 86.9
+     - 88.6
+     - 87.9
+     - at least 55
+   * - ``loop.cm_pm_deg``
+     - 83.7
+     - 83.9
+     - 82.9
+     - 81.3
+     - 83.8
+     - at least 45
+   * - ``loop.bias_pm_deg``
+     - 71.3
+     - 60.6
+     - 62.3
+     - 68.1
+     - 60.6
+     - at least 55
+   * - ``loop.dc_gain_db``
+     - 73.8
+     - 60.5
+     - 71.9
+     - 67.5
+     - 69.6
+     - at least 60
+   * - ``residue.bias_error_mv``
+     - 1.56
+     - 1.66
+     - 1.27
+     - 2.07
+     - 0.81
+     - at most 8
+   * - ``comp2.resolve_steps``
+     - 0.012
+     - 0.046
+     - 0.011
+     - 0.104
+     - 0.020
+     - at most 0.25
+   * - ``sampling.sndr_db``
+     - 69.0
+     - 79.7
+     - 79.2
+     - 79.8
+     - 75.9
+     - at least 68
+
+Nothing stopped working and no row was missed. The thin margins are the
+residue settling at ss, -40 C and 1.98 V (0.98 mV), the sampling network's
+SNDR at the same crossing (69.0 dB), and the OTA's gain at ff, 105 C and
+1.62 V (60.5 dB).The locked corners stay as
+they are.
+
 Review runs
 -----------
 
