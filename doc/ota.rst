@@ -269,12 +269,11 @@ only, so this shortfall is not gated yet.
 Results
 -------
 
-All figures are from the schematic. The loop and psrr rows come from the
-whole sign-off run of CI, in which the benches load the OTA with the stage-1
-array, its switch block and cdac2, and the other rows from the scratch runs
-named in them. The GBW target of 230 MHz is this note's plan, not a row of the
-specification; ss_hot falls short of it at 211 MHz with 89.7 degrees of
-margin.
+The loop and psrr rows come from the whole sign-off run of CI, in which the
+benches load the OTA with the extracted stage-1 array, its switch block and
+cdac2 (schematics), and the other rows from the runs named in them. The GBW
+target of 230 MHz is this note's plan, not a row of the specification;
+ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
 
 .. list-table::
    :header-rows: 1
@@ -288,61 +287,75 @@ margin.
      - Target
    * - Residue-loop phase margin
      - loop, ``pm_deg``
+     - 87.8 deg
+     - 89.8 deg
+     - 92.3 deg
      - 87.6 deg
-     - 89.7 deg
-     - 92.1 deg
-     - 87.3 deg
      - 55 deg
    * - CM-loop phase margin
      - loop, ``cm_pm_deg``
-     - 85.7 deg
-     - 87.9 deg
-     - 82.0 deg
-     - 87.5 deg
+     - 83.8 deg
+     - 84.6 deg
+     - 77.0 deg
+     - 83.9 deg
      - 45 deg
+   * - Reference-amplifier loop phase margin
+     - loop, ``bias_pm_deg``
+     - 64.7 deg
+     - 67.3 deg
+     - 71.2 deg
+     - 60.7 deg
+     - 55 deg
    * - DC gain, lowest of -0.5, 0, +0.5 V out
      - loop, ``dc_gain_db``
-     - 68.3 dB
-     - 62.9 dB
-     - 70.9 dB
-     - 63.9 dB
+     - 69.5 dB
+     - 63.7 dB
+     - 72.6 dB
+     - 61.5 dB
      - 60 dB
    * - GBW into the real load
      - loop, ``gbw_mhz``
-     - 279 MHz
-     - 211 MHz
-     - 338 MHz
-     - 256 MHz
+     - 287 MHz
+     - 221 MHz
+     - 365 MHz
+     - 255 MHz
      - 230 MHz
    * - Residue-loop crossover
      - loop
-     - 31.1 MHz
-     - 24.0 MHz
-     - 37.8 MHz
-     - 27.4 MHz
+     - 30.1 MHz
+     - 23.6 MHz
+     - 37.0 MHz
+     - 25.1 MHz
      -
    * - Feedback factor at 10 Hz
      - loop
-     - 0.081
-     - 0.092
+     - 0.076
      - 0.087
-     - 0.075
+     - 0.082
+     - 0.071
      -
    * - Supply rejection at 1 MHz, worst of 20 samples
      - psrr, ``psrr_db``
-     - 80.0 dB
-     - 76.4 dB
-     - 78.5 dB
-     - 75.5 dB
+     - 77.5 dB
+     - 73.7 dB
+     - 80.1 dB
+     - 65.4 dB
      - 40 dB
-   * - Power from vdda, amplification, ibias included
+   * - Reference amplifier's input less vref at 595 ns
+     - residue, ``bias_error_mv``
+     - 1.32 mV
+     - 1.36 mV
+     - 1.67 mV
+     - 1.61 mV
+     - 8 mV
+   * - Power from vdda, amplification, ibias included, first build at 80 uA a side (not rerun)
      - scratch operating point
      - 0.386 mW
      - 0.340 mW
      - 0.344 mW
      - 0.431 mW
      - 0.4 mW at tt
-   * - Error 45 ns after a 0.4 V residue step
+   * - Error 45 ns after a 0.4 V residue step, first build (not rerun)
      - scratch transient
      - 0.006 mV
      - 0.081 mV
