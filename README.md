@@ -40,8 +40,8 @@ with three bits of redundancy:
 The stage-1 array is drawn (`scripts/draw_cdac1_array.py`) and clean in
 KLayout's and Magic's DRC and in LVS; every converter and residue bench
 simulates its extracted netlist, and the other blocks from their schematics.
-Every figure below is from one whole sign-off run of `make test` on a clean
-clone, the last before this text was written. The staircase decks give
+Every figure below is from the whole sign-off run of the last `.ci/run` on a
+clean clone (two runs of the same circuits gave the same figures). The staircase decks give
 comp1 a 15 mV threshold shift, negative in `staircase` and positive in
 `staircase_high`, at every corner. Rows marked (project) are the project's
 own; the rest are the specification's.
@@ -170,35 +170,31 @@ ss and ff transistors with the opposite resistor and capacitor corners
 ## Run time
 
 Each deck must stay below 15 minutes of CPU on one ngspice thread. The
-minutes below are from the same whole run, as `scripts/deck_times.py`
-prints them at the end of `make signoff`: the time from each run's command
-line to the last line of its log. Each run has one thread and the runs never
-outnumber the cores, but the eight cores are hyper-threads, and a second
-`signoff sim` (the crossed corners, three runs at a time) shared the machine
-for most of the run, so these are wall minutes of a loaded machine, not CPU
-minutes. The whole `.ci/run` took 42.7 minutes.
+minutes below are from the last whole `.ci/run` on a clean clone, as
+`scripts/deck_times.py` prints them at the end of `make signoff`: the time
+from each run's command line to the last line of its log. Each run has one
+thread and the runs never outnumber the cores, but the machine's eight cores
+are hyper-threads, so these are wall minutes of a fully loaded machine. The
+whole `.ci/run` took 35.7 minutes.
 
 | Deck | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 6.0 | 5.8 | 6.3 | 6.3 |
-| staircase_high | 6.6 | 6.1 | 6.3 | 6.5 |
-| staircase_mismatch, slowest of 4 | 6.2 | | | |
-| ripple | 14.6 | 13.9 | 14.7 | 14.6 |
-| residue | 1.7 | 1.6 | 1.7 | 1.7 |
-| residue_gain, slowest of 10 | 1.8 | 1.4 | 1.5 | 1.7 |
-| loop | 6.3 | 7.3 | 6.5 | 5.4 |
-| psrr, slowest of 20 | 1.9 | 1.3 | 1.5 | 2.0 |
-| comp2 | 1.0 | 1.0 | 1.0 | 1.1 |
-| comp1_offset, slowest of 20 | 0.2 | 0.2 | 0.2 | 0.3 |
-| sampling | 0.9 | 0.9 | 0.8 | 0.8 |
+| staircase | 6.0 | 5.9 | 6.2 | 6.3 |
+| staircase_high | 5.2 | 4.9 | 5.1 | 5.2 |
+| staircase_mismatch, slowest of 4 | 5.1 | | | |
+| ripple | 12.7 | 12.6 | 13.3 | 13.3 |
+| residue | 1.7 | 1.7 | 1.7 | 1.7 |
+| residue_gain, slowest of 10 | 1.2 | 1.2 | 1.4 | 1.3 |
+| loop | 3.7 | 4.3 | 3.9 | 3.2 |
+| psrr, slowest of 20 | 1.7 | 1.2 | 1.1 | 1.5 |
+| comp2 | 0.9 | 0.9 | 0.9 | 0.9 |
+| comp1_offset, slowest of 20 | 0.1 | 0.1 | 0.1 | 0.2 |
+| sampling | 0.8 | 0.7 | 0.8 | 0.8 |
 | logic (`make logic-bench`, runs once) | 0.0 | | | |
 
-All runs add up to 323 minutes: psrr 82, ripple 58, residue_gain 57,
-the three staircase decks 74, loop 26 and the rest 26. Halved, that is about
-162 minutes on two cores if each run were as slow as here. A psrr sample run
-alone on the machine took 55 s against 1.3 minutes in the whole run, so a
-two-core machine should need about 115 minutes, close to the 120-minute
-bound. After that run the loop bench's headroom table was cut to the
--0.5 V output and the AC rig's operating points were sent straight to gmin
-stepping, which change no figure: psrr at ss_hot alone went from 55 to 50 s,
-and the loop bench at ss_cold read the same figures in 3.1 minutes.
+All runs add up to 269 minutes: psrr 67, ripple 52, residue_gain 47, the
+three staircase decks 65, loop 15 and the rest 23. Halved, that is about
+134 minutes on two cores if each run were as slow as here. Alone on the
+machine, a psrr sample took 50 s (1.1 to 1.7 minutes here) and the loop
+bench at ss_cold 3.1 minutes (3.9 here), so a two-core machine should need
+about 105 to 115 minutes: inside the 120-minute bound, with little to spare.
