@@ -88,17 +88,19 @@ let xnl = -1
 let vopl = -1
 let vonl = -1
 let vcml = -1
+let vrefl = -1
+meas tran vrefl find v(vref) at=84n
 meas tran xpl find v(xp) at=84n
 meas tran xnl find v(xn) at=84n
 meas tran vopl find v(voutp) at=84n
 meas tran vonl find v(voutn) at=84n
 meas tran vcml find v(vcm_in) at=26n
 let xmean = (xpl + xnl)/2
-let level = xmean - 0.12*((vopl + vonl)/2 - 0.8)
+let level = xmean - 0.12*((vopl + vonl)/2 - vrefl)
 let shift = vcml - xmean
 echo "rig: summing nodes $&xpl and $&xnl V, outputs $&vopl and $&vonl V, vcm_in $&vcml V in tracking"
 echo "rig: summing-node level $&level V, sampling shift $&shift V"
-if level > 0.5 & level < 1.2 & vcml > 0.5
+if level > 0.5 & level < 1.2 & vcml > 0.5 & vrefl > 0.5
   alter vxlevel dc = $&level
   alter vcm0 dc = $&step
   set rig_ok = 1
