@@ -7,9 +7,9 @@
 * Inputs, one a conversion, ascending
 * Frames 0 to 2 convert the first input while the bias network, vcm_in and
 * the OTA's common-mode loop settle after power-up; frames 3 to 10 give the
-* eight codes. Each input changes at cycle 5
-* of the conversion before its own, while stage 1 converts, and has 12 cycles
-* to settle before it is tracked.
+* eight codes. Each input changes at cycle 5 of the conversion before its
+* own, while stage 1 converts, and has 12 cycles to settle before it is
+* tracked.
 .param v0=-0.79 v1=-0.55 v2=-0.30 v3=-0.07 v4=0.07 v5=0.30 v6=0.55 v7=0.79
 .param tin={tr+4*T+3*tframe}
 vdiff vdiff 0 pwl(0 {v0}
