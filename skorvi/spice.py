@@ -1,0 +1,62 @@
+"""ngspice runs for the command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from skorvi.measure import MeasureError, read_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_CORNER") if not environ.get(name)]
+        if missing:
+            raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def deck_text(corner, body, title):
+    """A whole deck: title, the corner's header and cells, then the body."""
+    body = body.replace("$ROOT", str(ROOT))
+    return (f"* {title}\n"
+            f".include {corner.header}\n"
+            f".include {corner.netlist}\n"
+            f"{body}\n"
+            ".end\n")
+
+
+def run_deck(corner, name, body, title=None):
+    """Run one deck in the corner's folder and return its 'name = number' figures.
+
+    A non-zero exit, an ngspice error line or a missing log fails the run.
+    """
+    folder = corner.folder
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text(corner, body, title or name))
+    print(f"{corner.name}: ngspice {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or " error:" in lowered or "fatal" in lowered:
+            raise MeasureError(f"{deck.name}: {line.strip()}")
+    return read_figures(text), text
