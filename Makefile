@@ -8,6 +8,7 @@ BUILD := build
 RTL := rtl/ctrl.sv
 COSIM := $(BUILD)/rtl/ctrl_cosim.vvp
 TB := $(BUILD)/rtl/ctrl_tb.vvp
+MODEL := model/skorvi_model.sv
 GDS := $(BUILD)/gds/cdac1_array.gds
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
@@ -22,9 +23,9 @@ $(COSIM): rtl/ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/ctrl_cosim.sv $(RTL)
 
-$(TB): tb/ctrl_tb.sv $(RTL)
+$(TB): tb/ctrl_tb.sv $(MODEL) $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ tb/ctrl_tb.sv $(RTL)
+	iverilog -g2012 -o $@ tb/ctrl_tb.sv $(MODEL) $(RTL)
 
 netlists:
 	$(PYTHON) scripts/gen_cdac1_array.py --check
@@ -38,12 +39,13 @@ $(GDS): scripts/draw_cdac1_array.py scripts/gen_cdac1_array.py
 layout-png: $(GDS)
 	$(PYTHON_EXE) scripts/render_cdac1_array.py --gds $(GDS) --out doc/cdac1_array.png
 
+# The logic bench runs around the ideal converter model
 tb: $(TB)
-	vvp -n $(TB)
+	vvp -n $(TB) +strict $$($(PYTHON) scripts/nominal_args.py)
 
 # Figures of the logic bench for signoff, quiet apart from the bench itself
 logic-bench: $(TB)
-	@vvp -n $(TB)
+	@vvp -n $(TB) $$($(PYTHON) scripts/nominal_args.py)
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
