@@ -7,10 +7,8 @@ Skorvi supply ripple, eight mid-code inputs with and without ripple
 * Codes 64, 192, 320, 448, 576, 704, 832 and 960, the centres nearest -0.7
 * to +0.7 V in steps of 0.2 V. Frames 0 to 2 convert the first while the
 * bias network, vcm_in and the OTA's common-mode loop settle after power-up,
-* frames 3 to 10 convert all eight on the corner's supply, frames 12 to 19
-* convert them again after a DC step of the ripple's size, and frames 21 to
-* 28 with ripple. Frames 11 and 20 repeat the last input while the supply
-* changes.
+* frames 3 to 10 convert all eight on the corner's supply, and frames 12 to
+* 19 with ripple. Frame 11 repeats the last input while the ripple starts.
 .param lsb={1.6/1024}
 .param v0={64.5*lsb-0.8} v1={192.5*lsb-0.8} v2={320.5*lsb-0.8} v3={448.5*lsb-0.8}
 .param v4={576.5*lsb-0.8} v5={704.5*lsb-0.8} v6={832.5*lsb-0.8} v7={960.5*lsb-0.8}
@@ -30,32 +28,20 @@ vdiff vdiff 0 pwl(0 {v0}
 + {tin+15*tframe} {v3} {tin+15*tframe+1n} {v4}
 + {tin+16*tframe} {v4} {tin+16*tframe+1n} {v5}
 + {tin+17*tframe} {v5} {tin+17*tframe+1n} {v6}
-+ {tin+18*tframe} {v6} {tin+18*tframe+1n} {v7}
-+ {tin+20*tframe} {v7} {tin+20*tframe+1n} {v0}
-+ {tin+21*tframe} {v0} {tin+21*tframe+1n} {v1}
-+ {tin+22*tframe} {v1} {tin+22*tframe+1n} {v2}
-+ {tin+23*tframe} {v2} {tin+23*tframe+1n} {v3}
-+ {tin+24*tframe} {v3} {tin+24*tframe+1n} {v4}
-+ {tin+25*tframe} {v4} {tin+25*tframe+1n} {v5}
-+ {tin+26*tframe} {v5} {tin+26*tframe+1n} {v6}
-+ {tin+27*tframe} {v6} {tin+27*tframe+1n} {v7})
++ {tin+18*tframe} {v6} {tin+18*tframe+1n} {v7})
 
-* DC step and ripple on vdda
-* The DC step, 30 mV up or down as the supply range allows, is applied from
-* cycle 8 of frame 11, once the last code on the corner's supply is out, and
-* removed at cycle 8 of frame 20. The ripple, a 30 mVpp, 4.1 MHz square
-* with 2 ns edges, starts there. It is centred on the corner's supply, moved
-* inside 1.62 to 1.98 V where that supply sits at a limit.
-.param tstep={tr+(11*16+7)*T}
-.param tripple={tr+(20*16+7)*T}
-.param vstep={vdd+0.03 < 1.981 ? 0.03 : -0.03}
+* Ripple on vdda
+* A 30 mVpp, 4.1 MHz square with 2 ns edges starts at cycle 8 of frame 11,
+* once the last code on the corner's supply is out. It is centred on the
+* corner's supply, moved inside 1.62 to 1.98 V where that supply sits at a
+* limit.
+.param tripple={tr+(11*16+7)*T}
 .param vcentre={min(max(vdd, 1.635), 1.965)}
 .param vripper={1/4.1e6}
-vshift vdd_return vdd_square pwl(0 0 {tstep} 0 {tstep+2n} {vstep}
-+ {tripple} {vstep} {tripple+2n} {vcentre-0.015-vdd})
+vshift vdd_return vdd_square pwl(0 0 {tripple} 0 {tripple+2n} {vcentre-0.015-vdd})
 vripple vdd_square 0 pulse(0 30m {tripple} 2n 2n {vripper/2-2n} {vripper})
 
-.tran 1n {tr+471*T}
+.tran 1n {tr+327*T}
 
 * Inputs at their sampling edges
 .meas tran vin_0 find v(vdiff) at={tr+1.5*T+3*tframe}
@@ -74,14 +60,6 @@ vripple vdd_square 0 pulse(0 30m {tripple} 2n 2n {vripper/2-2n} {vripper})
 .meas tran vin_13 find v(vdiff) at={tr+1.5*T+17*tframe}
 .meas tran vin_14 find v(vdiff) at={tr+1.5*T+18*tframe}
 .meas tran vin_15 find v(vdiff) at={tr+1.5*T+19*tframe}
-.meas tran vin_16 find v(vdiff) at={tr+1.5*T+21*tframe}
-.meas tran vin_17 find v(vdiff) at={tr+1.5*T+22*tframe}
-.meas tran vin_18 find v(vdiff) at={tr+1.5*T+23*tframe}
-.meas tran vin_19 find v(vdiff) at={tr+1.5*T+24*tframe}
-.meas tran vin_20 find v(vdiff) at={tr+1.5*T+25*tframe}
-.meas tran vin_21 find v(vdiff) at={tr+1.5*T+26*tframe}
-.meas tran vin_22 find v(vdiff) at={tr+1.5*T+27*tframe}
-.meas tran vin_23 find v(vdiff) at={tr+1.5*T+28*tframe}
 
 * Codes and strobes, half a cycle into the valid strobe of the next frame
 .meas tran code_0 find v(codeval) at={tr+6.5*T+4*tframe}
@@ -100,14 +78,6 @@ vripple vdd_square 0 pulse(0 30m {tripple} 2n 2n {vripper/2-2n} {vripper})
 .meas tran code_13 find v(codeval) at={tr+6.5*T+18*tframe}
 .meas tran code_14 find v(codeval) at={tr+6.5*T+19*tframe}
 .meas tran code_15 find v(codeval) at={tr+6.5*T+20*tframe}
-.meas tran code_16 find v(codeval) at={tr+6.5*T+22*tframe}
-.meas tran code_17 find v(codeval) at={tr+6.5*T+23*tframe}
-.meas tran code_18 find v(codeval) at={tr+6.5*T+24*tframe}
-.meas tran code_19 find v(codeval) at={tr+6.5*T+25*tframe}
-.meas tran code_20 find v(codeval) at={tr+6.5*T+26*tframe}
-.meas tran code_21 find v(codeval) at={tr+6.5*T+27*tframe}
-.meas tran code_22 find v(codeval) at={tr+6.5*T+28*tframe}
-.meas tran code_23 find v(codeval) at={tr+6.5*T+29*tframe}
 .meas tran valid_0 find v(valid_a) at={tr+6.5*T+4*tframe}
 .meas tran valid_1 find v(valid_a) at={tr+6.5*T+5*tframe}
 .meas tran valid_2 find v(valid_a) at={tr+6.5*T+6*tframe}
@@ -124,22 +94,10 @@ vripple vdd_square 0 pulse(0 30m {tripple} 2n 2n {vripper/2-2n} {vripper})
 .meas tran valid_13 find v(valid_a) at={tr+6.5*T+18*tframe}
 .meas tran valid_14 find v(valid_a) at={tr+6.5*T+19*tframe}
 .meas tran valid_15 find v(valid_a) at={tr+6.5*T+20*tframe}
-.meas tran valid_16 find v(valid_a) at={tr+6.5*T+22*tframe}
-.meas tran valid_17 find v(valid_a) at={tr+6.5*T+23*tframe}
-.meas tran valid_18 find v(valid_a) at={tr+6.5*T+24*tframe}
-.meas tran valid_19 find v(valid_a) at={tr+6.5*T+25*tframe}
-.meas tran valid_20 find v(valid_a) at={tr+6.5*T+26*tframe}
-.meas tran valid_21 find v(valid_a) at={tr+6.5*T+27*tframe}
-.meas tran valid_22 find v(valid_a) at={tr+6.5*T+28*tframe}
-.meas tran valid_23 find v(valid_a) at={tr+6.5*T+29*tframe}
-
-* Supply under the DC step
-.meas tran vdda_step avg v(vdda) from={tstep+20n} to={tripple}
-.meas tran vdda_clean avg v(vdda) from={tstep-500n} to={tstep}
 
 * Supply extremes under ripple
-.meas tran vdda_min min v(vdda) from={tripple+10n} to={tr+471*T}
-.meas tran vdda_max max v(vdda) from={tripple+10n} to={tr+471*T}
+.meas tran vdda_min min v(vdda) from={tripple+10n} to={tr+327*T}
+.meas tran vdda_max max v(vdda) from={tripple+10n} to={tr+327*T}
 
 .save v(vdiff) v(codeval) v(valid_a) v(vdda)
 

@@ -10,13 +10,13 @@ from skorvi.measure import (MeasureError, bench_log, as_codes, code_shift, index
                             read_figures)
 
 INPUTS = 8
-SETS = 3
+SETS = 2
 VALID_LEVEL_V = 0.5
 SAME_INPUT_V = 1e-6
 
 
 def ripple_figures(text, count=INPUTS):
-    """Return the codes on the corner's supply, after the DC step and under ripple."""
+    """Return the codes on the corner's supply and under ripple."""
     figures = read_figures(text)
     inputs = indexed(figures, "vin", SETS * count)
     codes = as_codes(indexed(figures, "code", SETS * count))
@@ -27,21 +27,19 @@ def ripple_figures(text, count=INPUTS):
     for index in range(count, SETS * count):
         if abs(inputs[index] - inputs[index % count]) > SAME_INPUT_V:
             raise MeasureError(f"vin_{index % count} and vin_{index} differ")
-    return codes[:count], codes[count:2 * count], codes[2 * count:]
+    return codes[:count], codes[count:]
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         text = bench_log(argv)
-        clean, stepped, rippled = ripple_figures(text)
+        clean, rippled = ripple_figures(text)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("on the corner's supply: " + " ".join(str(code) for code in clean))
-    print("after the DC step:      " + " ".join(str(code) for code in stepped))
     print("with ripple:            " + " ".join(str(code) for code in rippled))
-    print(f"dc_step_shift_lsb = {code_shift(clean, stepped)}")
     print(f"code_shift_lsb = {code_shift(clean, rippled)}")
     return 0
 

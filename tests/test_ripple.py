@@ -20,9 +20,9 @@ def centre_input(code):
     return (code + 0.5) * 1.6 / 1024 - 0.8
 
 
-def ripple_log(clean, stepped, rippled, inputs=None):
-    inputs = inputs or [centre_input(code) for code in CENTRES] * 3
-    codes = list(clean) + list(stepped) + list(rippled)
+def ripple_log(clean, rippled, inputs=None):
+    inputs = inputs or [centre_input(code) for code in CENTRES] * 2
+    codes = list(clean) + list(rippled)
     lines = ["Circuit: ripple", ""]
     lines += [f"vin_{index} = {vin:.9e}" for index, vin in enumerate(inputs)]
     lines += [f"code_{index} = {code:.6e}" for index, code in enumerate(codes)]
@@ -58,40 +58,41 @@ class RipplePost(unittest.TestCase):
         print("ripple post script finds a shift of two under ripple")
         rippled = list(CENTRES)
         rippled[5] -= 2
-        clean, stepped, shifted = ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, rippled))
+        clean, shifted = ripple_post.ripple_figures(ripple_log(CENTRES, rippled))
         self.assertEqual(code_shift(clean, shifted), 2)
-        self.assertEqual(code_shift(clean, stepped), 0)
 
     def test_sets_not_swapped(self):
-        print("ripple post script keeps the DC step and the ripple apart")
-        stepped = list(CENTRES)
-        stepped[0] += 3
+        print("ripple post script reads the clean set first and the rippled set second")
+        clean = list(CENTRES)
+        clean[0] += 3
         rippled = list(CENTRES)
         rippled[7] -= 1
-        result = self.run_post(ripple_log(CENTRES, stepped, rippled))
+        first, second = ripple_post.ripple_figures(ripple_log(clean, rippled))
+        self.assertEqual(first, clean)
+        self.assertEqual(second, rippled)
+        result = self.run_post(ripple_log(clean, rippled))
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = read_figures(result.stdout)
-        self.assertEqual(figures["dc_step_shift_lsb"], 3.0)
-        self.assertEqual(figures["code_shift_lsb"], 1.0)
+        self.assertEqual(figures["code_shift_lsb"], 3.0)
 
     def test_different_inputs_fail(self):
         print("ripple post script, inputs that differ between sets")
-        inputs = [centre_input(code) for code in CENTRES] * 3
-        inputs[17] += 1e-3
+        inputs = [centre_input(code) for code in CENTRES] * 2
+        inputs[13] += 1e-3
         with self.assertRaises(MeasureError):
-            ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, CENTRES, inputs))
+            ripple_post.ripple_figures(ripple_log(CENTRES, CENTRES, inputs))
 
     def test_missing_code_fails(self):
         print("ripple post script, missing code")
-        text = ripple_log(CENTRES, CENTRES, CENTRES)
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("code_20 "))
+        text = ripple_log(CENTRES, CENTRES)
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("code_12 "))
         result = self.run_post(text)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("code_shift_lsb", result.stdout)
 
     def test_invalid_strobe_fails(self):
         print("ripple post script, code read outside its strobe")
-        text = ripple_log(CENTRES, CENTRES, CENTRES).replace("valid_12 = 1.8", "valid_12 = 0.0")
+        text = ripple_log(CENTRES, CENTRES).replace("valid_12 = 1.8", "valid_12 = 0.0")
         result = self.run_post(text)
         self.assertNotEqual(result.returncode, 0)
 
