@@ -99,7 +99,9 @@ fitted, by Gauss-Newton with the read-out scale as a further unknown, as
 
 where v is the ideal differential input at the nominal sampling time t_s
 (the end of the tracking pulse). The delay terms alone left 46 uV rms at tt;
-the static cubic brings that to 27 uV.
+the static cubic brings that to 27 uV. The parameters come from the read-out
+as the sampling bench reads it, so they also take up whatever part of the
+read-out's own error the form can hold (see below).
 
 .. list-table:: Returned parameters
    :header-rows: 1
@@ -132,59 +134,67 @@ Schematic blocks with the extracted stage-1 array, nominal devices.
    * - ``s1_noise_v``
      - uV rms
      - 74.7
-     - ss1
+     - 56.6
    * - ``ota_noise_v``
      - uV rms
      - 449
-     - ss2
+     - 384
    * - ``s2_noise_v``
      - uV rms
      - 320
-     - ss3
+     - 239
    * - ``comp1_noise_v``
      - uV rms
      - 223
-     - ss4
+     - 164
    * - ``comp2_noise_v``
      - uV rms
      - 649
-     - ss5
+     - 494
    * - ``samp_gain``
      -
      - 1.0003
-     - ss6
+     - 1.0001
    * - ``samp_off_v``
      - mV
      - -1.72
-     - ss7
+     - -1.34
    * - ``samp_tau0_s``
      - ps
      - 242
-     - ss8
+     - 377
    * - ``samp_tau1_s``
      - ps/V
      - -5.8
-     - ss9
+     - -8.3
    * - ``samp_tau2_s``
      - ps/V^2
      - 0.2
-     - ss10
+     - -40.1
    * - ``samp_k3``
      - uV/V^3
      - -422
-     - ss11
+     - -103
    * - SNDR of the read-out (sampling bench's method)
      - dB
      - 80.46
-     - ss12
+     - 75.41
    * - SNDR of the fitted error alone
      - dB
      - 81.52
-     - ss13
+     - 77.51
+   * - SNDR of the held plates (no read-out)
+     - dB
+     - 85.55
+     - 77.35
+   * - SNDR of the same fit to the held plates, error alone
+     - dB
+     - 86.08
+     - 80.22
    * - CPU time of the whole command
      - s
-     - 94
-     - ss14
+     - 85 to 101
+     - 95 to 113
 
 As a hand check, kT/C of the summing node's capacitance over the hold ratio,
 sqrt(kT / C_tot) / a with C_tot = 455 cells of 3.645 fF / 0.70, is 60 uV a
@@ -214,13 +224,25 @@ What is short
 -------------
 
 - The fitted error does not reproduce the sampling bench's SNDR within
-  1 dB: at tt it gives 81.5 dB against 80.5 dB, at ss_cold ss15 against
-  ss16. What it leaves is no function of the instantaneous input: a run
-  with reltol 1e-4 and a 0.5 ns step limit gave the same SNDR (80.41 dB) and
-  the same 27 uV left over. Regressions with the previous frame's DAC level
-  or residue took a further part at ss_cold only. The 17 frames of the
-  bench's record cannot separate more terms; the read-out's stage-1 DAC
-  weights, which it takes as ideal, are one suspect.
+  1 dB: at tt it gives 81.52 dB against 80.46 dB, at ss_cold 77.51 dB
+  against 75.41 dB. What it leaves is no function of the instantaneous
+  input, and it is not numerical: a tt run with reltol 1e-4 and a 0.5 ns
+  step limit gave 80.41 dB and the same 27 uV left over.
+- At tt most of the gap is in the read-out. ``sampling_check`` also reads
+  the plates as the top-plate switches open (``samp_sndr_plates_db``): the
+  top-plate difference over the hold ratio less the bit-5 bottom-plate
+  difference, which no DAC level enters. Those samples give 85.55 dB, and
+  the same fit to them gives 86.08 dB, within 1 dB. The read-out takes the
+  stage-1 DAC's steps as ideal, so its weight errors are one suspect for the
+  rest.
+- At ss_cold the held plates give 77.35 dB and their fit 80.22 dB. The
+  first fitted frame and the last two carry most of what is left (up to
+  180 uV against 20 to 80 uV elsewhere), which points at the network's
+  start-up and slow drift (``vcm_in`` rises 11 mV over the record) rather
+  than at the input. Terms in the previous frame's DAC level, the slope's
+  sign or higher powers did not take it out. The 17 frames of the bench's
+  record cannot separate more terms; a longer record would, at about three
+  times the sampling run's CPU time.
 - The stage-2 sample counts the msb side only. The lsb array behind the
   bridge samples on its own top-plate switch, and its noise is left out.
 - The hold ratios come from large-signal steps, while the noise runs see the

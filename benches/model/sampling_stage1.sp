@@ -125,43 +125,44 @@ xota xn xp voutp voutn vref ibias vcm_in rst vdda 0 ota
 .meas tran vcm_first find v(vcm_in) at={tstart+nwarm*tframe+20n}
 .meas tran vcm_last find v(vcm_in) at={tstart+(nwarm+nconv-1)*tframe+20n}
 
-* Plates just after the top-plate switches open, the input switches still on
-* Their charge is then held, so the top-plate difference over the hold ratio
-* less the bit-5 bottom-plate difference is the sample without the read-out.
-.meas tran top_0 find par('v(xp)-v(xn)') at={tstart+(nwarm+0)*tframe+ttrack+0.6n}
-.meas tran bottom_0 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+0)*tframe+ttrack+0.6n}
-.meas tran top_1 find par('v(xp)-v(xn)') at={tstart+(nwarm+1)*tframe+ttrack+0.6n}
-.meas tran bottom_1 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+1)*tframe+ttrack+0.6n}
-.meas tran top_2 find par('v(xp)-v(xn)') at={tstart+(nwarm+2)*tframe+ttrack+0.6n}
-.meas tran bottom_2 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+2)*tframe+ttrack+0.6n}
-.meas tran top_3 find par('v(xp)-v(xn)') at={tstart+(nwarm+3)*tframe+ttrack+0.6n}
-.meas tran bottom_3 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+3)*tframe+ttrack+0.6n}
-.meas tran top_4 find par('v(xp)-v(xn)') at={tstart+(nwarm+4)*tframe+ttrack+0.6n}
-.meas tran bottom_4 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+4)*tframe+ttrack+0.6n}
-.meas tran top_5 find par('v(xp)-v(xn)') at={tstart+(nwarm+5)*tframe+ttrack+0.6n}
-.meas tran bottom_5 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+5)*tframe+ttrack+0.6n}
-.meas tran top_6 find par('v(xp)-v(xn)') at={tstart+(nwarm+6)*tframe+ttrack+0.6n}
-.meas tran bottom_6 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+6)*tframe+ttrack+0.6n}
-.meas tran top_7 find par('v(xp)-v(xn)') at={tstart+(nwarm+7)*tframe+ttrack+0.6n}
-.meas tran bottom_7 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+7)*tframe+ttrack+0.6n}
-.meas tran top_8 find par('v(xp)-v(xn)') at={tstart+(nwarm+8)*tframe+ttrack+0.6n}
-.meas tran bottom_8 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+8)*tframe+ttrack+0.6n}
-.meas tran top_9 find par('v(xp)-v(xn)') at={tstart+(nwarm+9)*tframe+ttrack+0.6n}
-.meas tran bottom_9 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+9)*tframe+ttrack+0.6n}
-.meas tran top_10 find par('v(xp)-v(xn)') at={tstart+(nwarm+10)*tframe+ttrack+0.6n}
-.meas tran bottom_10 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+10)*tframe+ttrack+0.6n}
-.meas tran top_11 find par('v(xp)-v(xn)') at={tstart+(nwarm+11)*tframe+ttrack+0.6n}
-.meas tran bottom_11 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+11)*tframe+ttrack+0.6n}
-.meas tran top_12 find par('v(xp)-v(xn)') at={tstart+(nwarm+12)*tframe+ttrack+0.6n}
-.meas tran bottom_12 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+12)*tframe+ttrack+0.6n}
-.meas tran top_13 find par('v(xp)-v(xn)') at={tstart+(nwarm+13)*tframe+ttrack+0.6n}
-.meas tran bottom_13 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+13)*tframe+ttrack+0.6n}
-.meas tran top_14 find par('v(xp)-v(xn)') at={tstart+(nwarm+14)*tframe+ttrack+0.6n}
-.meas tran bottom_14 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+14)*tframe+ttrack+0.6n}
-.meas tran top_15 find par('v(xp)-v(xn)') at={tstart+(nwarm+15)*tframe+ttrack+0.6n}
-.meas tran bottom_15 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+15)*tframe+ttrack+0.6n}
-.meas tran top_16 find par('v(xp)-v(xn)') at={tstart+(nwarm+16)*tframe+ttrack+0.6n}
-.meas tran bottom_16 find par('v(pb5)-v(nb5)') at={tstart+(nwarm+16)*tframe+ttrack+0.6n}
+* Plates as the top-plate switches open, read where their nmos gate has
+* fallen to 3/4 of the supply and both devices are off. The top-plate
+* difference over the hold ratio less the bit-5 bottom-plate difference is
+* then the sample without the read-out.
+.meas tran top_0 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+0)*tframe+ttrack-1n}
+.meas tran bottom_0 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+0)*tframe+ttrack-1n}
+.meas tran top_1 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+1)*tframe+ttrack-1n}
+.meas tran bottom_1 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+1)*tframe+ttrack-1n}
+.meas tran top_2 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+2)*tframe+ttrack-1n}
+.meas tran bottom_2 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+2)*tframe+ttrack-1n}
+.meas tran top_3 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+3)*tframe+ttrack-1n}
+.meas tran bottom_3 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+3)*tframe+ttrack-1n}
+.meas tran top_4 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+4)*tframe+ttrack-1n}
+.meas tran bottom_4 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+4)*tframe+ttrack-1n}
+.meas tran top_5 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+5)*tframe+ttrack-1n}
+.meas tran bottom_5 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+5)*tframe+ttrack-1n}
+.meas tran top_6 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+6)*tframe+ttrack-1n}
+.meas tran bottom_6 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+6)*tframe+ttrack-1n}
+.meas tran top_7 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+7)*tframe+ttrack-1n}
+.meas tran bottom_7 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+7)*tframe+ttrack-1n}
+.meas tran top_8 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+8)*tframe+ttrack-1n}
+.meas tran bottom_8 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+8)*tframe+ttrack-1n}
+.meas tran top_9 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+9)*tframe+ttrack-1n}
+.meas tran bottom_9 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+9)*tframe+ttrack-1n}
+.meas tran top_10 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+10)*tframe+ttrack-1n}
+.meas tran bottom_10 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+10)*tframe+ttrack-1n}
+.meas tran top_11 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+11)*tframe+ttrack-1n}
+.meas tran bottom_11 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+11)*tframe+ttrack-1n}
+.meas tran top_12 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+12)*tframe+ttrack-1n}
+.meas tran bottom_12 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+12)*tframe+ttrack-1n}
+.meas tran top_13 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+13)*tframe+ttrack-1n}
+.meas tran bottom_13 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+13)*tframe+ttrack-1n}
+.meas tran top_14 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+14)*tframe+ttrack-1n}
+.meas tran bottom_14 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+14)*tframe+ttrack-1n}
+.meas tran top_15 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+15)*tframe+ttrack-1n}
+.meas tran bottom_15 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+15)*tframe+ttrack-1n}
+.meas tran top_16 find par('v(xp)-v(xn)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+16)*tframe+ttrack-1n}
+.meas tran bottom_16 find par('v(pb5)-v(nb5)') when v(xswitch.top_ng)={0.75*vdd} fall=1 td={tstart+(nwarm+16)*tframe+ttrack-1n}
 
 * Record timing for the fit: first fitted sample, frame, input sine
 .meas tran sample_time_0 param='tstart+nwarm*tframe+ttrack'
@@ -178,7 +179,7 @@ xota xn xp voutp voutn vref ibias vcm_in rst vdda 0 ota
 * Summing-node level near balance, where comp1 decides
 .meas tran comp1_cm find par('(v(xp)+v(xn))/2') at={tstart+(nwarm+nconv-1)*tframe+120n}
 
-.save v(xp) v(xn) v(pb5) v(nb5) v(code) v(vdiff) v(vcm_in) v(xota.cmc)
+.save v(xp) v(xn) v(pb5) v(nb5) v(xswitch.top_ng) v(code) v(vdiff) v(vcm_in) v(xota.cmc)
 + v(xswitch.xbootp.top) v(xswitch.xbootp.bot) v(xswitch.xbootn.top) v(xswitch.xbootn.bot)
 
 .control
