@@ -203,13 +203,13 @@ def ideal_input(time, amplitude, freq, delay):
     return amplitude * math.sin(2 * math.pi * freq * (time - delay))
 
 
-def _tau(params, level):
-    return params[2] + params[3] * level + params[4] * level * level
+def _tau(params, level, elapsed):
+    return params[2] + params[3] * level + params[4] * level * level + params[6] * elapsed
 
 
-def _model(params, time, amplitude, freq, delay):
+def _model(params, time, amplitude, freq, delay, reference):
     level = ideal_input(time, amplitude, freq, delay)
-    shifted = ideal_input(time - _tau(params, level), amplitude, freq, delay)
+    shifted = ideal_input(time - _tau(params, level, time - reference), amplitude, freq, delay)
     return params[0] * shifted + params[1] + params[5] * level ** 3
 
 
@@ -220,8 +220,10 @@ def fit_sampling(times, codes, residues, amplitude, freq, delay):
     sampling time: a level-dependent delay. k3 is a static cubic, which the
     records need beside the delay. Each sample is read as a stage-1 code plus
     a multiple of the top-plate difference, so the read-out scale is fitted
-    with the six parameters. Returns the parameters, the scale and the rms
-    of what is left.
+    too, and so is a drift of the delay over the record, which the network's
+    start-up leaves at the slow corners. Returns the parameters and a dict of
+    the drift (s per s from the record's middle), the scale and the rms of
+    what is left.
     """
     if len(codes) != len(times) or len(residues) != len(times):
         raise MeasureError("every sample needs a time, a code and a residue")
@@ -231,8 +233,7 @@ def fit_sampling(times, codes, residues, amplitude, freq, delay):
 
 def fit_samples(times, samples, amplitude, freq, delay):
     """The same fit of samples given in volts, with no read-out."""
-    params, _, rms = _fit(times, samples, None, amplitude, freq, delay)
-    return params, rms
+    return _fit(times, samples, None, amplitude, freq, delay)
 
 
 def _fit(times, targets, residues, amplitude, freq, delay, iterations=30):
@@ -246,21 +247,22 @@ def _fit(times, targets, residues, amplitude, freq, delay, iterations=30):
         raise MeasureError("the input sine has no amplitude or frequency")
     levels = [ideal_input(time, amplitude, freq, delay) for time in times]
     readout = residues if residues is not None else [0.0] * count
+    reference = sum(times) / count
 
-    # Gauss-Newton on gain, offset, tau0, tau1, tau2, k3 and the read-out scale
-    size = 7 if residues is not None else 6
-    params = [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    # Gauss-Newton on gain, offset, tau0, tau1, tau2, k3, drift and the read-out scale
+    size = 8 if residues is not None else 7
+    params = [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
     omega = 2 * math.pi * freq
     for _ in range(iterations):
         rows = []
         errors = []
         for time, level, target, residue in zip(times, levels, targets, readout):
-            shifted = time - _tau(params, level)
-            slope = amplitude * omega * math.cos(omega * (shifted - delay))
-            predicted = _model(params, time, amplitude, freq, delay) - STAGE1_STEP_V * params[6] * residue
-            row = [ideal_input(shifted, amplitude, freq, delay), 1.0, -params[0] * slope,
-                   -params[0] * slope * level, -params[0] * slope * level * level,
-                   level ** 3, -STAGE1_STEP_V * residue]
+            elapsed = time - reference
+            shifted = time - _tau(params, level, elapsed)
+            slope = -params[0] * amplitude * omega * math.cos(omega * (shifted - delay))
+            predicted = _model(params, time, amplitude, freq, delay, reference) - STAGE1_STEP_V * params[7] * residue
+            row = [ideal_input(shifted, amplitude, freq, delay), 1.0, slope, slope * level,
+                   slope * level * level, level ** 3, slope * elapsed, -STAGE1_STEP_V * residue]
             rows.append(row[:size])
             errors.append(target - predicted)
         normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
@@ -269,18 +271,25 @@ def _fit(times, targets, residues, amplitude, freq, delay, iterations=30):
         scaled = [[normal[i][j] / (scales[i] * scales[j]) for j in range(size)] for i in range(size)]
         step = _solve(scaled, [projection[i] / scales[i] for i in range(size)])
         params = [value + delta / scale for value, delta, scale in zip(params, step, scales)] + params[size:]
-    residuals = [target + STAGE1_STEP_V * params[6] * residue - _model(params, time, amplitude, freq, delay)
+    residuals = [target + STAGE1_STEP_V * params[7] * residue
+                 - _model(params, time, amplitude, freq, delay, reference)
                  for time, target, residue in zip(times, targets, readout)]
     rms = math.sqrt(sum(value * value for value in residuals) / count)
-    return {"samp_gain": params[0], "samp_off_v": params[1], "samp_tau0_s": params[2],
-            "samp_tau1_s": params[3], "samp_tau2_s": params[4], "samp_k3": params[5]}, params[6], rms
+    return ({"samp_gain": params[0], "samp_off_v": params[1], "samp_tau0_s": params[2],
+             "samp_tau1_s": params[3], "samp_tau2_s": params[4], "samp_k3": params[5]},
+            {"drift": params[6], "scale": params[7], "rms": rms})
 
 
-def model_record(params, times, amplitude, freq, delay):
-    """Samples that the fitted sampling error alone gives at the given times."""
+def model_record(params, times, amplitude, freq, delay, drift=0.0):
+    """Samples that the fitted sampling error alone gives at the given times.
+
+    drift, s per s from the record's middle, adds the start-up's drift of
+    the delay; the model's parameters leave it out.
+    """
     vector = [params["samp_gain"], params["samp_off_v"], params["samp_tau0_s"],
-              params["samp_tau1_s"], params["samp_tau2_s"], params["samp_k3"]]
-    return [_model(vector, time, amplitude, freq, delay) for time in times]
+              params["samp_tau1_s"], params["samp_tau2_s"], params["samp_k3"], drift]
+    reference = sum(times) / len(times)
+    return [_model(vector, time, amplitude, freq, delay, reference) for time in times]
 
 
 def _sampling_record(figures):
@@ -291,9 +300,16 @@ def _sampling_record(figures):
     if count != int(count) or count < 10:
         raise MeasureError(f"frames = {count} is no record of ten or more frames")
     count = int(count)
-    times = [figures["sample_time_0"] + index * figures["frame_time"] for index in range(count)]
+    frame = figures["frame_time"]
+    times = [figures["sample_time_0"] + index * frame for index in range(count)]
+
+    # The log's six digits put the input 1e-5 off coherence, about 15 uV by
+    # the record's end, so the frequency comes from the cycle count.
+    freq = figures["cycles"] / (count * frame)
+    if abs(freq / figures["input_freq"] - 1) > 1e-4:
+        raise MeasureError(f"{figures['cycles']} cycles in {count} frames do not match the input's frequency")
     return (times, indexed(figures, "code", count), indexed(figures, "sample", count),
-            figures["input_amp"], figures["input_freq"], figures["input_delay"], figures["cycles"])
+            figures["input_amp"], freq, figures["input_delay"], figures["cycles"])
 
 
 def sampling_run(corner):
@@ -302,23 +318,32 @@ def sampling_run(corner):
 
 
 def sampling_check(corner):
-    """SNDR of the sampling bench's read-out and of the fitted error alone."""
+    """SNDR of the sampling bench's read-out and of the fitted error alone.
+
+    The fitted error is given with and without the start-up's drift of the
+    delay. The plates are also read as the top-plate switches open, the
+    top-plate difference over the hold ratio less the bit-5 bottom-plate
+    difference, which no DAC level enters, and fitted the same way.
+    """
     figures, text = sampling_run(corner)
     bench = _load_sampling_post().sampling_figures(text)
     times, codes, residues, amplitude, freq, delay, cycles = _sampling_record(figures)
-    params, scale, rms = fit_sampling(times, codes, residues, amplitude, freq, delay)
-    model = sndr_db(model_record(params, times, amplitude, freq, delay), cycles)
-
-    # Plates just after the top-plate switches open, without the read-out
+    params, extra = fit_sampling(times, codes, residues, amplitude, freq, delay)
     ratio = abs(bench["readout_gain"])
     plates = [bottom - top / ratio for top, bottom in
               zip(indexed(figures, "top", len(times)), indexed(figures, "bottom", len(times)))]
-    plate_params, plate_rms = fit_samples(times, plates, amplitude, freq, delay)
-    plate_model = sndr_db(model_record(plate_params, times, amplitude, freq, delay), cycles)
-    return {"samp_sndr_bench_db": bench["sndr_db"], "samp_sndr_model_db": model,
-            "samp_fit_rms_v": rms, "samp_readout_gain": bench["readout_gain"],
-            "samp_sndr_plates_db": sndr_db(plates, cycles), "samp_sndr_plates_model_db": plate_model,
-            "samp_plates_fit_rms_v": plate_rms, "samp_plates_tau1_s": plate_params["samp_tau1_s"],
+    plate_params, plate_extra = fit_samples(times, plates, amplitude, freq, delay)
+
+    def model_sndr(fitted, drift):
+        return sndr_db(model_record(fitted, times, amplitude, freq, delay, drift), cycles)
+    return {"samp_sndr_bench_db": bench["sndr_db"],
+            "samp_sndr_model_db": model_sndr(params, extra["drift"]),
+            "samp_sndr_steady_db": model_sndr(params, 0.0),
+            "samp_fit_rms_v": extra["rms"], "samp_drift_s_per_s": extra["drift"],
+            "samp_readout_gain": bench["readout_gain"],
+            "samp_sndr_plates_db": sndr_db(plates, cycles),
+            "samp_sndr_plates_model_db": model_sndr(plate_params, plate_extra["drift"]),
+            "samp_plates_fit_rms_v": plate_extra["rms"], "samp_plates_tau1_s": plate_params["samp_tau1_s"],
             "samp_plates_tau2_s": plate_params["samp_tau2_s"], "samp_plates_k3": plate_params["samp_k3"]}
 
 
@@ -332,7 +357,7 @@ def sampling_parameters(corner):
     """
     figures, _ = sampling_run(corner)
     times, codes, residues, amplitude, freq, delay, _ = _sampling_record(figures)
-    params, _, _ = fit_sampling(times, codes, residues, amplitude, freq, delay)
+    params, _ = fit_sampling(times, codes, residues, amplitude, freq, delay)
     return params
 
 

@@ -38,13 +38,27 @@ def deck_text(corner, body, title):
             ".end\n")
 
 
+def spice_init(environ=None):
+    """Start-up lines for ngspice: signoff's own, which a deck bench gets, and one thread.
+
+    A .spiceinit in the run folder hides signoff's, which sets among others
+    ng_nomodcheck; without it the kit's ff models stop ngspice at 105 C.
+    """
+    environ = os.environ if environ is None else environ
+    lines = []
+    folder = environ.get("SPICE_USERINIT_DIR")
+    if folder and (Path(folder) / ".spiceinit").is_file():
+        lines = (Path(folder) / ".spiceinit").read_text().splitlines()
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
 def run_deck(corner, name, body, title=None):
     """Run one deck in the corner's folder and return its 'name = number' figures.
 
     A non-zero exit, an ngspice error line or a missing log fails the run.
     """
     folder = corner.folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spice_init())
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text(corner, body, title or name))

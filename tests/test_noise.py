@@ -1,6 +1,8 @@
 """Noise and sampling-dynamics parameters."""
 
 import math
+import os
+import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -123,13 +125,14 @@ class SamplingFitTest(unittest.TestCase):
     FREQ = 8 / (17 * 16 * 8.333333e-9)
     DELAY = 800e-9
 
-    def record(self, gain, offset, taus, cubic=0.0, scale=-50.0):
+    def record(self, gain, offset, taus, cubic=0.0, drift=0.0, scale=-50.0):
         frame = 16 * 8.333333e-9
         times = [self.DELAY + 25e-9 + (1 + index) * frame for index in range(17)]
+        middle = sum(times) / len(times)
         codes, residues = [], []
         for time in times:
             level = noise.ideal_input(time, self.AMPLITUDE, self.FREQ, self.DELAY)
-            tau = taus[0] + taus[1] * level + taus[2] * level * level
+            tau = taus[0] + taus[1] * level + taus[2] * level * level + drift * (time - middle)
             value = (gain * noise.ideal_input(time - tau, self.AMPLITUDE, self.FREQ, self.DELAY)
                      + offset + cubic * level ** 3)
             code = math.floor((value + 0.8) / noise.STAGE1_STEP_V)
@@ -137,17 +140,18 @@ class SamplingFitTest(unittest.TestCase):
             residues.append((value - noise.STAGE1_STEP_V * code + 0.8) / (noise.STAGE1_STEP_V * scale))
         return times, codes, residues
 
-    def check(self, gain, offset, taus, cubic):
-        times, codes, residues = self.record(gain, offset, taus, cubic)
-        params, scale, rms = noise.fit_sampling(times, codes, residues, self.AMPLITUDE, self.FREQ, self.DELAY)
+    def check(self, gain, offset, taus, cubic, drift=0.0):
+        times, codes, residues = self.record(gain, offset, taus, cubic, drift)
+        params, extra = noise.fit_sampling(times, codes, residues, self.AMPLITUDE, self.FREQ, self.DELAY)
         self.assertAlmostEqual(params["samp_gain"], gain, delta=1e-6)
         self.assertAlmostEqual(params["samp_off_v"], offset, delta=1e-7)
         self.assertAlmostEqual(params["samp_tau0_s"], taus[0], delta=1e-13)
         self.assertAlmostEqual(params["samp_tau1_s"], taus[1], delta=1e-13)
         self.assertAlmostEqual(params["samp_tau2_s"], taus[2], delta=1e-13)
         self.assertAlmostEqual(params["samp_k3"], cubic, delta=1e-7)
-        self.assertAlmostEqual(scale, -50.0, delta=1e-3)
-        self.assertLess(rms, 1e-9)
+        self.assertAlmostEqual(extra["drift"], drift, delta=1e-5)
+        self.assertAlmostEqual(extra["scale"], -50.0, delta=1e-3)
+        self.assertLess(extra["rms"], 1e-9)
 
     def test_recovers_a_known_tau_polynomial(self):
         print("fit of a 17-frame record with tau = 1 ns + 50 ps v - 80 ps v^2, k3 = -4e-4")
@@ -155,6 +159,10 @@ class SamplingFitTest(unittest.TestCase):
 
     def test_recovers_the_opposite_signs(self):
         self.check(1.002, -1.5e-3, (0.3e-9, -50e-12, 80e-12), 4e-4)
+
+    def test_recovers_a_delay_drift(self):
+        print("fit of a record whose delay drifts by 5 ps over the record")
+        self.check(1.0, 0.0, (0.4e-9, -8e-12, -30e-12), 0.0, 5e-12 / 2.13e-6)
 
     def test_recovers_plain_samples(self):
         times, _, _ = self.record(1, 0, (0, 0, 0))
@@ -164,12 +172,12 @@ class SamplingFitTest(unittest.TestCase):
             tau = 0.5e-9 - 20e-12 * level + 60e-12 * level * level
             samples.append(-0.999 * noise.ideal_input(time - tau, self.AMPLITUDE, self.FREQ, self.DELAY)
                            + 2e-3 + 1e-4 * level ** 3)
-        params, rms = noise.fit_samples(times, samples, self.AMPLITUDE, self.FREQ, self.DELAY)
+        params, extra = noise.fit_samples(times, samples, self.AMPLITUDE, self.FREQ, self.DELAY)
         self.assertAlmostEqual(params["samp_gain"], -0.999, delta=1e-6)
         self.assertAlmostEqual(params["samp_tau1_s"], -20e-12, delta=1e-13)
         self.assertAlmostEqual(params["samp_tau2_s"], 60e-12, delta=1e-13)
         self.assertAlmostEqual(params["samp_k3"], 1e-4, delta=1e-7)
-        self.assertLess(rms, 1e-9)
+        self.assertLess(extra["rms"], 1e-9)
 
     def test_second_harmonic_sets_the_model_sndr(self):
         print("model record with tau1 = 100 ps, 0.8 V at 3.53 MHz")
@@ -198,6 +206,16 @@ class SamplingFitTest(unittest.TestCase):
         figures["input_delay"] = self.DELAY
         with self.assertRaises(MeasureError):
             noise._sampling_record(figures)
+
+
+class ScriptTest(unittest.TestCase):
+    def test_fails_outside_signoff(self):
+        print("model_noise.py with no corner in its environment")
+        environ = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        script = Path(__file__).resolve().parent.parent / "scripts" / "model_noise.py"
+        result = subprocess.run([sys.executable, str(script)], env=environ, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not run by signoff", result.stderr)
 
 
 if __name__ == "__main__":
