@@ -93,15 +93,18 @@ record: bootstrapped input switches, the extracted array, comp1 and the OTA
 inputs on the top plates, a 1.6 Vpp differential 3.53 MHz sine through 50 ohm,
 17 frames at 7.5 MS/s after a warm-up frame, each read near balance as a
 stage-1 code plus a multiple of the top-plate difference. The record is
-fitted, by Gauss-Newton with the read-out scale as a further unknown, as
+fitted by Gauss-Newton as
 
-    v_sampled = g v(t_s - tau(v)) + off + k3 v^3,   tau(v) = tau0 + tau1 v + tau2 v^2
+    v_sampled = g v(t_s - tau) + off + k3 v^3,   tau = tau0 + tau1 v + tau2 v^2 + d (t_s - t_mid)
 
 where v is the ideal differential input at the nominal sampling time t_s
-(the end of the tracking pulse). The delay terms alone left 46 uV rms at tt;
-the static cubic brings that to 27 uV. The parameters come from the read-out
-as the sampling bench reads it, so they also take up whatever part of the
-read-out's own error the form can hold (see below).
+(the end of the tracking pulse) and t_mid the record's middle. The read-out
+scale is fitted with the parameters. The drift d is the network's start-up:
+over the 2.1 us record after power-up the sampling instant moves by 25 ps
+(ss_cold) and 32 ps (ss_hot), while the bias and bootstrap levels are still
+settling (``vcm_in`` rises 11 mV over the record at ss_cold). The model
+runs in steady state, so ``sampling_parameters`` leaves d out. The static
+cubic k3 takes up a third-harmonic term that the delay alone left.
 
 .. list-table:: Returned parameters
    :header-rows: 1
@@ -119,10 +122,18 @@ read-out's own error the form can hold (see below).
    * - ``samp_k3``
      - k3, V/V^3
 
+``sampling_check`` compares the fitted error with the sampling bench's
+SNDR, which it computes from the same run with the bench's own script. It
+also reads the plates as the top-plate switches open (where their nmos gate
+has fallen to 3/4 of the supply): the top-plate difference over the hold
+ratio less the bit-5 bottom-plate difference, a sample that no DAC level
+enters. These held plates are fitted the same way.
+
 Results
 -------
 
-Schematic blocks with the extracted stage-1 array, nominal devices.
+Schematic blocks with the extracted stage-1 array, nominal devices, one run
+of ``scripts/model_noise.py`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -130,75 +141,172 @@ Schematic blocks with the extracted stage-1 array, nominal devices.
    * - Figure
      - Unit
      - tt
+     - ss_hot
      - ss_cold
+     - ff_hot
    * - ``s1_noise_v``
      - uV rms
-     - 74.7
-     - 56.6
+     - 73.7
+     - 72.5
+     - 55.7
+     - 101.0
    * - ``ota_noise_v``
      - uV rms
-     - 449
-     - 384
+     - 448
+     - 474
+     - 383
+     - 547
    * - ``s2_noise_v``
      - uV rms
      - 320
-     - 239
+     - 315
+     - 238
+     - 424
    * - ``comp1_noise_v``
      - uV rms
      - 223
-     - 164
+     - 250
+     - 163
+     - 288
    * - ``comp2_noise_v``
      - uV rms
-     - 649
-     - 494
+     - 652
+     - 783
+     - 504
+     - 810
    * - ``samp_gain``
      -
      - 1.0003
-     - 1.0001
+     - 0.9996
+     - 0.9998
+     - 1.0005
    * - ``samp_off_v``
      - mV
-     - -1.72
-     - -1.34
+     - -1.73
+     - -1.37
+     - -1.38
+     - -2.22
    * - ``samp_tau0_s``
      - ps
-     - 242
-     - 377
+     - 272
+     - 626
+     - 393
+     - -129
    * - ``samp_tau1_s``
      - ps/V
-     - -5.8
-     - -8.3
+     - -4.9
+     - -4.8
+     - -5.2
+     - -6.5
    * - ``samp_tau2_s``
      - ps/V^2
-     - 0.2
-     - -40.1
+     - 1.6
+     - 4.2
+     - 2.5
+     - 5.6
    * - ``samp_k3``
      - uV/V^3
-     - -422
-     - -103
+     - -461
+     - 375
+     - 266
+     - -505
+   * - Delay drift over the record
+     - ps/us
+     - 2.3
+     - -15.1
+     - -11.6
+     - -1.3
    * - SNDR of the read-out (sampling bench's method)
      - dB
-     - 80.46
-     - 75.41
+     - 80.37
+     - 73.16
+     - 75.05
+     - 77.95
    * - SNDR of the fitted error alone
      - dB
-     - 81.52
-     - 77.51
-   * - SNDR of the held plates (no read-out)
+     - 81.50
+     - 73.26
+     - 75.20
+     - 79.50
+   * - The same without the drift
      - dB
-     - 85.55
+     - 81.34
+     - 82.52
+     - 84.01
+     - 79.88
+   * - SNDR of the held plates
+     - dB
+     - 86.31
+     - 74.20
+     - 77.12
+     - 97.73
+   * - SNDR of their fitted error alone
+     - dB
+     - 86.58
+     - 74.36
      - 77.35
-   * - SNDR of the same fit to the held plates, error alone
-     - dB
-     - 86.08
-     - 80.22
+     - 101.22
    * - CPU time of the whole command
      - s
-     - 85 to 101
-     - 95 to 113
+     - 85
+     - 78
+     - 87
+     - 80
+
+The read-out SNDRs are the sampling bench's own figures at each corner to
+within 0.1 dB. Levels that the noise runs took from the circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Stage-1 hold ratio (read-out gain)
+     - 0.700
+     - 0.732
+     - 0.730
+     - 0.659
+   * - Stage-2 hold ratio
+     - 0.814
+     - 0.844
+     - 0.846
+     - 0.774
+   * - comp1 common mode, V
+     - 0.725
+     - 0.704
+     - 0.737
+     - 0.712
+   * - comp2 common mode, V
+     - 0.854
+     - 0.830
+     - 0.862
+     - 0.844
+   * - comp1 integration time, ps
+     - 210
+     - 320
+     - 291
+     - 174
+   * - comp2 integration time, ps
+     - 135
+     - 218
+     - 211
+     - 101
+   * - Input switch gate drive in tracking, V
+     - 1.60
+     - 1.45
+     - 1.45
+     - 1.72
+
+At tt the OTA's input pair gives 68% of the power in ``ota_noise_v`` and
+its pmos loads 22%. The pmos of the stage-2 top-plate switches give 91% of
+``s2_noise_v``, because the hold ratio scales the top plates' noise by 1.2.
 
 As a hand check, kT/C of the summing node's capacitance over the hold ratio,
 sqrt(kT / C_tot) / a with C_tot = 455 cells of 3.645 fF / 0.70, is 60 uV a
-side or 84 uV differential at tt. ``s1_noise_v`` is 11% lower. The same
+side or 84 uV differential at tt. ``s1_noise_v`` is 13% lower. The same
 probe on a plain RC network (300 ohm, 1.68 pF in series with 100 ohm, 0.72 pF
 on the top node) gave sqrt(kT C_tot) / C_s to within 0.1%. Referred to the
 converter input, the OTA's share is ``ota_noise_v`` / 7 and stage 2's
@@ -223,30 +331,35 @@ the tracking noise deck. The tests are in ``tests/test_noise.py``.
 What is short
 -------------
 
-- The fitted error does not reproduce the sampling bench's SNDR within
-  1 dB: at tt it gives 81.52 dB against 80.46 dB, at ss_cold 77.51 dB
-  against 75.41 dB. What it leaves is no function of the instantaneous
-  input, and it is not numerical: a tt run with reltol 1e-4 and a 0.5 ns
-  step limit gave 80.41 dB and the same 27 uV left over.
-- At tt most of the gap is in the read-out. ``sampling_check`` also reads
-  the plates as the top-plate switches open (``samp_sndr_plates_db``): the
-  top-plate difference over the hold ratio less the bit-5 bottom-plate
-  difference, which no DAC level enters. Those samples give 85.55 dB, and
-  the same fit to them gives 86.08 dB, within 1 dB. The read-out takes the
-  stage-1 DAC's steps as ideal, so its weight errors are one suspect for the
-  rest.
-- At ss_cold the held plates give 77.35 dB and their fit 80.22 dB. The
-  first fitted frame and the last two carry most of what is left (up to
-  180 uV against 20 to 80 uV elsewhere), which points at the network's
-  start-up and slow drift (``vcm_in`` rises 11 mV over the record) rather
-  than at the input. Terms in the previous frame's DAC level, the slope's
-  sign or higher powers did not take it out. The 17 frames of the bench's
-  record cannot separate more terms; a longer record would, at about three
-  times the sampling run's CPU time.
+- The fitted error reproduces the sampling bench's SNDR within 1 dB at
+  ss_hot (0.10 dB) and ss_cold (0.15 dB), but not at tt (1.13 dB) or ff_hot
+  (1.55 dB). There the read-out carries 27 uV (tt) and 41 uV (ff_hot) rms
+  that is no function of the input: the held plates, which no DAC level
+  enters, give 86.3 dB and 97.7 dB, and their own fit matches them within
+  0.3 dB at tt. The read-out takes the stage-1 DAC's steps as ideal, so its
+  weight errors are the first suspect. The returned parameters come from the
+  read-out, as specified, so they take up part of that error: at tt the held
+  plates give tau1 = 0.4 ps/V and k3 = -156 uV/V^3 against -4.9 ps/V and
+  -461 uV/V^3 from the read-out. A tt run with reltol 1e-4 and a 0.5 ns step
+  limit gave the same read-out SNDR (80.41 dB against 80.46 dB before the
+  start-up lines were aligned) and the same 27 uV left over, so it is not
+  numerical.
+- At the slow corners the bench's SNDR is set by the start-up, not by the
+  steady-state error: without the drift of 12 to 15 ps/us the fitted error
+  gives 82.5 dB (ss_hot) and 84.0 dB (ss_cold) instead of 73.2 dB and
+  75.0 dB. A model that runs from the returned parameters will read those
+  higher figures.
+- The 17 frames of the bench's record leave 9 degrees of freedom after the
+  fit, so tau2 and k3 are loosely held; their sign changes between corners.
+  A longer record would hold them better, at about three times the sampling
+  run's CPU time.
 - The stage-2 sample counts the msb side only. The lsb array behind the
   bridge samples on its own top-plate switch, and its noise is left out.
 - The hold ratios come from large-signal steps, while the noise runs see the
   tracking operating point, where the top plates sit higher and the gate
   capacitances differ.
 - Flicker noise below 1 kHz is not counted.
-- Only tt and ss_cold were run.
+- ``skorvi/spice.py`` now writes signoff's own ngspice start-up lines into
+  each command deck's folder. Before, the folder's one-line ``.spiceinit``
+  hid them, and at ff_hot the kit's models stopped ngspice in their
+  parameter check.

@@ -38,7 +38,11 @@ def main():
         print(f"{name} = {value:.6g}")
     gap = abs(check["samp_sndr_model_db"] - check["samp_sndr_bench_db"])
     print(f"sampling SNDR: {check['samp_sndr_bench_db']:.2f} dB from the read-out, "
-          f"{check['samp_sndr_model_db']:.2f} dB from the fitted error alone ({gap:.2f} dB apart)")
+          f"{check['samp_sndr_model_db']:.2f} dB from the fitted error alone ({gap:.2f} dB apart), "
+          f"{check['samp_sndr_steady_db']:.2f} dB without the start-up's drift")
+    gap = abs(check["samp_sndr_plates_model_db"] - check["samp_sndr_plates_db"])
+    print(f"held plates: {check['samp_sndr_plates_db']:.2f} dB, "
+          f"{check['samp_sndr_plates_model_db']:.2f} dB from their fitted error alone ({gap:.2f} dB apart)")
 
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
