@@ -22,6 +22,15 @@ class Corner:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.name = environ["SIGNOFF_CORNER"]
+        # signoff's own ngspice settings (compatibility mode, digits), which a
+        # .spiceinit in the run folder would otherwise hide
+        self.init = ["set num_threads=1"]
+        user = environ.get("SPICE_USERINIT_DIR")
+        if user and (Path(user) / ".spiceinit").is_file():
+            lines = (Path(user) / ".spiceinit").read_text().splitlines()
+            self.init = [line for line in lines if line.strip()]
+            if "set num_threads=1" not in self.init:
+                self.init.append("set num_threads=1")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} does not exist")
@@ -44,7 +53,7 @@ def run_deck(corner, name, body, title=None):
     A non-zero exit, an ngspice error line or a missing log fails the run.
     """
     folder = corner.folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(corner.init) + "\n")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text(corner, body, title or name))
