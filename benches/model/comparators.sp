@@ -8,11 +8,11 @@
 *   OTA outputs from sources through 200 ohm at the output common mode vocm,
 *   supply from the operating point.
 * Every transient runs both. Run 0 corrects comp1's bias and samples
-* +LSB2/2 on cdac2, run 1 samples -LSB2/2; comp1 is then bisected in runs 1
-* to 7 (0.1 mV in a 6.4 mV window) and comp2 in runs 2 to 7 (LSB2/64). The same cdac2 then gives the stage-2
-* ratios from one AC point for each bottom-plate group in the conversion
-* state. The levels vcm1, vocm, vrefv and vcmin are the residue deck's,
-* set ahead of this.
+* +LSB2/2 on cdac2, run 1 samples -LSB2/2; comp1 is then bisected in runs
+* 1 to 7 (0.1 mV in a 6.4 mV window) and comp2 in runs 2 to 7 (LSB2/64).
+* The same cdac2 then gives the stage-2 ratios from one AC point for each
+* bottom-plate group in the conversion state. The levels vcm1, vocm, vrefv
+* and vcmin are the residue deck's, set ahead of this.
 
 * Solver
 .options klu
@@ -172,7 +172,7 @@ while run < 8
     let vo = -lsb2/2
   end
   alter vvo dc = $&vo
-  tran 20p 18.7n
+  tran 40p 18.7n
   let vcs = 1e3
   let pre1 = 2*v(vdda1)[0] + 10
   let fin1 = -1
