@@ -2,9 +2,10 @@ Block parameters of the real-number model
 =========================================
 
 The real-number model takes its deterministic parameters from block
-simulations at the corner that signoff hands a command bench. ``block_parameters(corner)``
-in ``skorvi/characterise.py`` runs two ngspice decks in the corner's folder and
-turns their figures and waveforms into one dictionary of SI values.
+simulations at the corner that signoff hands a command bench.
+``block_parameters(corner)`` in ``skorvi/characterise.py`` runs two ngspice
+decks in the corner's folder and turns their figures and waveforms into one
+dictionary of SI values.
 ``scripts/model_params.py`` is the command bench around it: it writes
 ``$SIGNOFF_DIR/params.txt`` (one ``name value`` line each), prints every
 parameter as ``name = value`` and exits non-zero on any failure. Its bench
@@ -144,157 +145,259 @@ blocks from their schematics):
 
    * - Parameter
      - tt
+     - ss_hot
      - ss_cold
+     - ff_hot
    * - ``s1_p_b5``
      - 0.3495
+     - 0.3645
      - 0.3647
+     - 0.3274
    * - ``s1_p_b4``
      - 0.1747
      - 0.1823
+     - 0.1823
+     - 0.1637
    * - ``s1_p_b3``
      - 0.08735
+     - 0.09113
      - 0.09116
+     - 0.08184
    * - ``s1_p_b2``
      - 0.04372
+     - 0.0456
      - 0.04561
+     - 0.04097
    * - ``s1_p_b1``
      - 0.02187
+     - 0.02281
      - 0.02282
+     - 0.0205
    * - ``s1_p_b0``
      - 0.01093
      - 0.0114
+     - 0.0114
+     - 0.01024
    * - ``s1_p_bd``
      - 0.01093
      - 0.0114
+     - 0.0114
+     - 0.01024
    * - ``s1_p_bf``
      - 0.09979
      - 0.1041
+     - 0.1041
+     - 0.09348
    * - ``s1_n_b5``
      - 0.3508
+     - 0.3657
      - 0.3658
+     - 0.3289
    * - ``s1_n_b4``
      - 0.1754
+     - 0.1828
      - 0.1829
+     - 0.1645
    * - ``s1_n_b3``
      - 0.08767
+     - 0.0914
      - 0.09143
+     - 0.08221
    * - ``s1_n_b2``
      - 0.04387
+     - 0.04573
      - 0.04575
+     - 0.04115
    * - ``s1_n_b1``
      - 0.02195
      - 0.02288
+     - 0.02288
+     - 0.02059
    * - ``s1_n_b0``
      - 0.01097
      - 0.01143
+     - 0.01143
+     - 0.01028
    * - ``s1_n_bd``
      - 0.01097
      - 0.01143
+     - 0.01143
+     - 0.01028
    * - ``s1_n_bf``
      - 0.1001
      - 0.1044
+     - 0.1044
+     - 0.09388
    * - ``s1_unit_f``
      - 3.824e-15
      - 4.836e-15
+     - 4.836e-15
+     - 2.983e-15
    * - ``ota_a0_m``
      - 2986
+     - 1539
      - 4242
+     - 1252
    * - ``ota_a0_z``
      - 4812
+     - 3148
      - 6597
+     - 2461
    * - ``ota_a0_p``
      - 2987
+     - 1540
      - 4243
+     - 1253
    * - ``loop_fu_hz``
      - 3.006e+07
+     - 2.354e+07
      - 3.703e+07
+     - 2.525e+07
    * - ``loop_beta``
      - 0.09973
+     - 0.1042
      - 0.1058
+     - 0.09342
    * - ``res_tau_s``
      - 5.062e-09
+     - 6.726e-09
      - 4.643e-09
+     - 5.979e-09
    * - ``ota_sr_v_per_s``
      - 1.801e+08
+     - 1.336e+08
      - 1.74e+08
+     - 1.563e+08
    * - ``ota_vo_max_p_v``
      - 1.504
+     - 1.4
      - 1.469
+     - 1.441
    * - ``ota_vo_max_n_v``
      - -1.475
+     - -1.395
      - -1.453
+     - -1.397
    * - ``ota_vocm_v``
      - 0.8052
+     - 0.814
      - 0.8089
+     - 0.7989
    * - ``vref_v``
+     - 0.8
+     - 0.8
      - 0.8
      - 0.8
    * - ``vcm_in_v``
      - 1.08
+     - 1.072
      - 1.115
+     - 1.039
    * - ``s2_p_b6``
      - 0.3561
+     - 0.3694
      - 0.3701
+     - 0.3388
    * - ``s2_p_b5``
      - 0.1781
+     - 0.1847
      - 0.185
+     - 0.1695
    * - ``s2_p_b4``
      - 0.08902
+     - 0.09232
      - 0.09242
+     - 0.08472
    * - ``s2_p_b3``
      - 0.04451
+     - 0.04616
      - 0.04619
+     - 0.04236
    * - ``s2_p_b2``
      - 0.02234
+     - 0.02338
      - 0.02341
+     - 0.02101
    * - ``s2_p_b1``
      - 0.01117
+     - 0.01169
      - 0.0117
+     - 0.01051
    * - ``s2_p_b0``
      - 0.005584
+     - 0.005842
      - 0.005846
+     - 0.005253
    * - ``s2_p_bd``
      - 0.005584
+     - 0.005842
      - 0.005846
+     - 0.005253
    * - ``s2_p_bx``
      - 0.1017
+     - 0.1046
      - 0.1048
+     - 0.09774
    * - ``s2_n_b6``
      - 0.3561
+     - 0.3694
      - 0.3699
+     - 0.3389
    * - ``s2_n_b5``
      - 0.178
+     - 0.1847
      - 0.1851
+     - 0.1694
    * - ``s2_n_b4``
      - 0.08903
+     - 0.09236
      - 0.09253
+     - 0.08471
    * - ``s2_n_b3``
      - 0.04452
+     - 0.04618
      - 0.04626
+     - 0.04236
    * - ``s2_n_b2``
      - 0.02234
+     - 0.02338
      - 0.02342
+     - 0.02101
    * - ``s2_n_b1``
      - 0.01117
+     - 0.01169
      - 0.01171
+     - 0.01051
    * - ``s2_n_b0``
      - 0.005585
+     - 0.005845
      - 0.005855
+     - 0.005253
    * - ``s2_n_bd``
      - 0.005585
+     - 0.005845
      - 0.005855
+     - 0.005253
    * - ``s2_n_bx``
      - 0.1017
+     - 0.1046
      - 0.1048
+     - 0.09774
    * - ``s2_gain_top``
      - 0.8133
+     - 0.8467
      - 0.8469
+     - 0.7738
    * - ``comp1_offset_v``
+     - -5e-05
+     - -5e-05
      - -5e-05
      - -5e-05
    * - ``comp2_offset_v``
      - 8.322e-05
+     - 4.995e-05
      - 2.392e-06
+     - 4.019e-05
 
 The stage-1 shares sum to 0.799 (p) at tt and 0.834 at ss_cold, so 20 % and
 17 % of each summing node is parasitic (the OTA's input, comp1, the switch
@@ -304,15 +407,16 @@ tt and 1.6 % at ss_cold. The array alone gives a feedback factor of 0.1147
 (``cdac1_weights.beta``); the loads on the summing node bring it down to
 about 0.10. ``s1_unit_f`` includes the wiring between the top and bottom
 plates, and moves with the capacitor corner (cap high at ss_cold).
-``ota_a0_p`` and ``ota_a0_m`` match ``loop.dc_gain_db`` (69.5 dB at tt,
-72.6 dB at ss_cold), and ``loop_fu_hz`` the residue-loop crossover of the
-OTA note (30.1 and 37.0 MHz). The stage-2 shares sum to the top-plate gain
+``ota_a0_p`` and ``ota_a0_m`` match ``loop.dc_gain_db`` (69.5, 63.7, 72.6
+and 61.5 dB in the README's table; here 69.5, 63.7, 72.6 and 62.0 dB), and
+``loop_fu_hz`` the residue-loop crossover of the OTA note (30.1, 23.6, 37.0
+and 25.1 MHz). The stage-2 shares sum to the top-plate gain
 within 0.1 %. Both comparators' offsets, with nominal devices, lie within
 their bisection's resolution of zero.
 
 CPU time per corner, both decks on one thread each (each pays the kit's
-12 s model load): residue deck 78 s, comparator deck 39 to 42 s, 117 to
-120 s in all.
+12 s model load), two corners running at once: residue deck 57 to 78 s,
+comparator deck 39 to 66 s, 108 to 123 s in all.
 
 Use
 ---
