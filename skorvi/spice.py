@@ -22,6 +22,9 @@ class Corner:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.name = environ["SIGNOFF_CORNER"]
+        # signoff's own ngspice settings (compatibility mode, digits), which a
+        # .spiceinit in the run folder would otherwise hide
+        self.init = spice_init(environ).splitlines()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} does not exist")
@@ -48,7 +51,8 @@ def spice_init(environ=None):
     lines = []
     folder = environ.get("SPICE_USERINIT_DIR")
     if folder and (Path(folder) / ".spiceinit").is_file():
-        lines = (Path(folder) / ".spiceinit").read_text().splitlines()
+        lines = [line for line in (Path(folder) / ".spiceinit").read_text().splitlines()
+                 if line.strip() and line.strip() != "set num_threads=1"]
     return "\n".join(lines + ["set num_threads=1"]) + "\n"
 
 
@@ -58,7 +62,7 @@ def run_deck(corner, name, body, title=None):
     A non-zero exit, an ngspice error line or a missing log fails the run.
     """
     folder = corner.folder
-    (folder / ".spiceinit").write_text(spice_init())
+    (folder / ".spiceinit").write_text("\n".join(corner.init) + "\n")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text(corner, body, title or name))
