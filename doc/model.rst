@@ -14,7 +14,9 @@ through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (the extracted stage-1
 array, the other blocks from their schematics):
 ``skorvi/characterise.py`` for the capacitor shares, the residue loop and
 the comparators' offsets, ``skorvi/noise.py`` for the noise and the
-sampling network's lag (see the noise note). No figure assumes trim.
+sampling network's lag. The notes "Block parameters of the real-number
+model" and "Noise and sampling parameters of the model" give each method and
+its figures. No figure assumes trim.
 
 Equations
 ---------
@@ -105,10 +107,10 @@ Parameters
      - bisection of each comparator's trip point
    * - ``s1_noise_v``, ``ota_noise_v``, ``s2_noise_v``, ``comp1_noise_v``, ``comp2_noise_v``
      - Noise estimates, rms
-     - ``.noise`` runs (noise note)
+     - ``.noise`` runs ("Noise and sampling parameters of the model")
    * - ``samp_tau0_s``, ``samp_tau1_s``, ``samp_tau2_s``
      - Sampling lag polynomial
-     - stage-1 sampling transient (noise note)
+     - stage-1 sampling transient (same note)
 
 The sampling fit also returns a gain, an offset and a cubic term. The model
 does not use them: the fit's read-out takes the stage-1 DAC as ideal, and

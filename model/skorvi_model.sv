@@ -4,7 +4,8 @@
 // Stands for spice/skorvi_analog.sp around the conversion logic. Every
 // parameter comes from the block runs of scripts/model_params.py at one
 // corner and arrives as a plusarg (name=value); a missing one stops the run.
-// Voltages are differential unless a name says otherwise, times in seconds.
+// Voltages are differential unless a name says otherwise, times in seconds;
+// ota_vo_max_n_v is the negative clip level, with its sign.
 module skorvi_model (
   input  real        vin,        // differential input, V
   input  real        vin_slope,  // its slope, V/s, for the sampling lag
@@ -33,7 +34,7 @@ module skorvi_model (
   real tau, slew, vo_max_p, vo_max_n;
   real comp1_offset, comp2_offset;
   real s1_noise, ota_noise, s2_noise, comp1_noise, comp2_noise;
-  real samp_gain, samp_off, samp_tau0, samp_tau1, samp_tau2;
+  real samp_tau0, samp_tau1, samp_tau2;
   integer seed;
 
   function automatic real param(input string name);
@@ -74,8 +75,6 @@ module skorvi_model (
     s2_noise     = param("s2_noise_v");
     comp1_noise  = param("comp1_noise_v");
     comp2_noise  = param("comp2_noise_v");
-    samp_gain    = param("samp_gain");
-    samp_off     = param("samp_off_v");
     samp_tau0    = param("samp_tau0_s");
     samp_tau1    = param("samp_tau1_s");
     samp_tau2    = param("samp_tau2_s");
@@ -88,13 +87,15 @@ module skorvi_model (
   endfunction
 
   // Stage-1 sampling
-  // The network trails the input by a level-dependent lag and scales it.
+  // The network trails the input by a level-dependent lag. The static terms
+  // of the same fit are not used: its read-out takes the DAC as ideal, and
+  // the array's drawn shares below already hold the static transfer.
   real vs, vs_cm;
   always @(negedge trk1) begin
     real lag;
     #0;
     lag = samp_tau0 + samp_tau1 * vin + samp_tau2 * vin * vin;
-    vs = samp_gain * (vin - lag * vin_slope) + samp_off + s1_noise * gauss();
+    vs = vin - lag * vin_slope + s1_noise * gauss();
     vs_cm = vin_cm;
   end
 
@@ -141,7 +142,7 @@ module skorvi_model (
     vo = d / beta;
     repeat (3) vo = d / (beta + 1.0 / gain_at(vo));
     if (vo > vo_max_p) vo = vo_max_p;
-    if (vo < -vo_max_n) vo = -vo_max_n;
+    if (vo < vo_max_n) vo = vo_max_n;
     vo_final = vo;
   end
 

@@ -44,10 +44,11 @@ def main():
         print(f"max_error_lsb = {max(abs(error) for error in errors):.4f}")
 
         # Model, same inputs and comp1 shift, parameters from this corner's
-        # block runs; the transistor deck has no noise, so neither has the model
+        # block runs; the transistor deck has no noise, so neither has the
+        # model, and its inputs are DC, so the sampling lag does not act
         if "comp1_offset_mv" not in figures:
             raise MeasureError("the deck did not report comp1's shift")
-        params = model.without_noise(block_parameters(corner))
+        params = model.without_lag(model.without_noise(block_parameters(corner)))
         params["comp1_offset_v"] += figures["comp1_offset_mv"] * 1e-3
         for name, value in sorted(params.items()):
             print(f"{name} = {value:.6g}")

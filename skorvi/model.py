@@ -60,6 +60,11 @@ def with_mismatch(params, seed):
     return result
 
 
+def without_lag(params):
+    """No sampling lag, for DC inputs, on which it has nothing to act."""
+    return dict(params, samp_tau0_s=0.0, samp_tau1_s=0.0, samp_tau2_s=0.0)
+
+
 def without_noise(params):
     result = dict(params)
     for name in NOISE_NAMES:
@@ -169,8 +174,8 @@ def nominal_parameters():
     params.update({
         "s1_unit_f": 3.645e-15, "vref_v": 0.8, "vcm_in_v": 0.9, "ota_vocm_v": 0.9,
         "ota_a0_m": 1e9, "ota_a0_z": 1e9, "ota_a0_p": 1e9, "res_tau_s": 1e-9,
-        "ota_sr_v_per_s": 1e12, "ota_vo_max_p_v": 1.2, "ota_vo_max_n_v": 1.2,
-        "comp1_offset_v": 0.0, "comp2_offset_v": 0.0, "samp_gain": 1.0, "samp_off_v": 0.0,
+        "ota_sr_v_per_s": 1e12, "ota_vo_max_p_v": 1.2, "ota_vo_max_n_v": -1.2,
+        "comp1_offset_v": 0.0, "comp2_offset_v": 0.0,
         "samp_tau0_s": 0.0, "samp_tau1_s": 0.0, "samp_tau2_s": 0.0,
     })
     for name in NOISE_NAMES:

@@ -31,9 +31,31 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+def inline_project_files(text, depth=0):
+    """Replace $ROOT and inline the project's own .include files.
+
+    ngspice reads $ROOT from the environment in an .include line but not in
+    a code model's arguments, such as d_cosim's sim_args in an included rig.
+    """
+    if depth > 8:
+        raise MeasureError("project .include files nest too deep")
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            path = ROOT / fields[1][len("$ROOT/"):]
+            if not path.is_file():
+                raise MeasureError(f"{path} does not exist")
+            lines.append(f"* from {fields[1][len('$ROOT/'):]}")
+            lines.append(inline_project_files(path.read_text(), depth + 1))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
 def deck_text(corner, body, title):
     """A whole deck: title, the corner's header and cells, then the body."""
-    body = body.replace("$ROOT", str(ROOT))
+    body = inline_project_files(body)
     return (f"* {title}\n"
             f".include {corner.header}\n"
             f".include {corner.netlist}\n"
@@ -67,8 +89,10 @@ def run_deck(corner, name, body, title=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text(corner, body, title or name))
     print(f"{corner.name}: ngspice {deck.name}", flush=True)
+    # included files and d_cosim find the project through $ROOT
+    environ = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
+                            text=True, env=environ)
     log.write_text(result.stdout + result.stderr)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
