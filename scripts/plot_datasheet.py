@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from skorvi import model  # noqa: E402
-from skorvi.measure import MeasureError, sndr_db  # noqa: E402
+from skorvi.measure import MeasureError, read_figures, sndr_db  # noqa: E402
 
 MISMATCH_SEED = 20261
 NOISE_SEED = 7
@@ -26,6 +26,9 @@ FULL_SCALE_V = 0.8
 FREQUENCIES_HZ = [0.1e6, 0.25e6, 0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 3.5e6]
 AMPLITUDES_DBFS = [-40, -30, -20, -12, -6, -3, -1, -0.5]
 STYLE = {"figure.figsize": (5.0, 3.2), "figure.dpi": 100, "font.size": 8}
+POWER_BLOCKS = [("power_ota_mw", "OTA and bias"), ("power_stage1_mw", "stage-1 switches"),
+                ("power_comparators_mw", "comparators"), ("power_stage2_mw", "stage-2 DAC"),
+                ("power_reference_mw", "reference")]
 
 
 def read_parameters(path):
@@ -50,6 +53,22 @@ def read_parameters(path):
     return params
 
 
+def block_power(text):
+    """Power of each block group in mW from a staircase log, and their total.
+
+    The parts must add up to the bench's power_mw within 1 %.
+    """
+    figures = read_figures(text)
+    missing = [name for name, _ in POWER_BLOCKS + [("power_mw", "")] if name not in figures]
+    if missing:
+        raise MeasureError("the staircase log lacks " + ", ".join(missing))
+    parts = [(label, figures[name]) for name, label in POWER_BLOCKS]
+    total = figures["power_mw"]
+    if any(value < 0 for _, value in parts) or abs(sum(v for _, v in parts) - total) > 0.01 * total:
+        raise MeasureError("the block powers do not add up to power_mw")
+    return parts, total
+
+
 def spectrum_dbfs(codes):
     """One-sided power spectrum of a coherent record, dB below a full-scale sine."""
     record = np.asarray(codes, dtype=float)
@@ -71,6 +90,24 @@ def sine_sndr(image, params, folder, name, frequency_hz, dbfs, points):
                       cycles=cycles, amp=amplitude)
     codes = [code for _, code in pairs]
     return cycles, codes, sndr_db(codes, cycles)
+
+
+def plot_power(parts, total, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update(STYLE)
+    figure, axes = plt.subplots()
+    labels = [label for label, _ in parts]
+    values = [value for _, value in parts]
+    axes.barh(labels[::-1], values[::-1])
+    for index, value in enumerate(values[::-1]):
+        axes.text(value, index, f" {value * 1e3:.0f} uW", va="center")
+    axes.set_xlabel(f"power (mW), tt, {total:.3f} mW in all")
+    axes.set_xlim(0, max(values) * 1.3)
+    figure.tight_layout()
+    figure.savefig(out / "power.png")
+    plt.close(figure)
 
 
 def plot_all(corners, out, work):
@@ -163,6 +200,13 @@ def main(argv=None):
                 raise MeasureError(f"no params.txt of the model bench at {name} under {args.run}")
             corners[name] = read_parameters(found[0])
             print(f"{name}: {found[0]}", flush=True)
+        logs = sorted(Path(args.run).glob("**/staircase/tt/command.log"))
+        if not logs:
+            raise MeasureError(f"no staircase log at tt under {args.run}")
+        parts, total = block_power(logs[0].read_text())
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        print("power by block", flush=True)
+        plot_power(parts, total, Path(args.out))
         plot_all(corners, Path(args.out), Path(args.work))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

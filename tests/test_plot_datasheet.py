@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from plot_datasheet import read_parameters, spectrum_dbfs  # noqa: E402
+from plot_datasheet import block_power, read_parameters, spectrum_dbfs  # noqa: E402
 from skorvi.measure import MeasureError  # noqa: E402
 
 
@@ -58,6 +58,28 @@ class Spectrum(unittest.TestCase):
         print("spectrum: too short a record")
         with self.assertRaises(MeasureError):
             spectrum_dbfs([1, 2, 3])
+
+
+class Power(unittest.TestCase):
+
+    LOG = ("power_mw = 0.5\npower_ota_mw = 0.4\npower_stage1_mw = 0.04\n"
+           "power_comparators_mw = 0.03\npower_stage2_mw = 0.02\npower_reference_mw = 0.01\n")
+
+    def test_parts_in_order(self):
+        print("power: block parts read in their order, and the total")
+        parts, total = block_power(self.LOG)
+        self.assertEqual(total, 0.5)
+        self.assertEqual([value for _, value in parts], [0.4, 0.04, 0.03, 0.02, 0.01])
+
+    def test_parts_must_add_up(self):
+        print("power: parts that miss the total by a factor fail")
+        with self.assertRaises(MeasureError):
+            block_power(self.LOG.replace("power_ota_mw = 0.4", "power_ota_mw = 0.2"))
+
+    def test_missing_part_fails(self):
+        print("power: a missing part fails")
+        with self.assertRaises(MeasureError):
+            block_power(self.LOG.replace("power_stage2_mw = 0.02\n", ""))
 
 
 if __name__ == "__main__":
