@@ -12,7 +12,7 @@ GDS := $(BUILD)/gds/cdac1_array.gds
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl netlists layout layout-png tb logic-bench unit test signoff convert crossed clean
+.PHONY: all rtl netlists layout layout-png tb logic-bench flow-bench unit test signoff convert crossed clean
 
 all: rtl netlists layout
 
@@ -44,6 +44,10 @@ tb: $(TB)
 # Figures of the logic bench for signoff, quiet apart from the bench itself
 logic-bench: $(TB)
 	@vvp -n $(TB)
+
+# Figures of the logic's stock OpenROAD flow for signoff: progress and figures only
+flow-bench:
+	@scripts/flow.sh
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -1,0 +1,73 @@
+# Skorvi conversion logic constraints
+
+# Port budgets count from the mean clock arrival at the registers once the tree is built
+source /opt/signoff/sdc.tcl
+
+# 120 MHz conversion clock (README, first paragraph)
+create_clock -name clk -period 8.333 [get_ports clk]
+
+# Comparator strobes clk1 = clk & en1 and clk2 = clk & en2, forwarded to comp1 and comp2
+create_generated_clock -name strobe1 -source [get_ports clk] -combinational [get_ports clk1]
+create_generated_clock -name strobe2 -source [get_ports clk] -combinational [get_ports clk2]
+
+# 5% on-chip variation, early and late, cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Comparator inputs: driven from the comparator's output latch
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp1 cmp2 rst_n}]
+# Outputs: two minimum driver inverters and the wire to the analog block, an estimate
+set_load 0.02 [all_outputs]
+
+# comp1 and comp2 decide in 2 ns for 0.1 mV (architecture, Blocks and ports, comp1)
+set decision_ns 2.0
+# Reference steps settle to 0.25 LSB in 4 ns at ss_cold (architecture, Blocks and ports, cdac1_switch)
+set settle_ns 4.0
+# Ports to synchronous logic, which the timing plan does not budget: half the period
+set logic_ns 4.167
+
+# A decision is ready decision_ns after its strobe; the latch holds it until the next strobe
+set_input_delay -clock strobe1 -max $decision_ns [get_ports cmp1]
+set_input_delay -clock strobe1 -min 0.0 [get_ports cmp1]
+set_input_delay -clock strobe2 -max $decision_ns [get_ports cmp2]
+set_input_delay -clock strobe2 -min 0.0 [get_ports cmp2]
+
+# A trial settles before the strobe that reads it, and holds while the comparator decides
+set_output_delay -clock strobe1 -max $settle_ns [get_ports {trk1 b1[*]}]
+set_output_delay -clock strobe1 -min -$decision_ns [get_ports {trk1 b1[*]}]
+set_output_delay -clock strobe2 -max $settle_ns [get_ports {trk2 b2[*]}]
+set_output_delay -clock strobe2 -min -$decision_ns [get_ports {b2[*]}]
+# trk2 moves on rising edges at 9.0 and 15.0, where clk2 stays low
+set_output_delay -clock strobe2 -min 0.0 [get_ports trk2]
+
+# Dummy step and OTA phases settle before the next clock edge in the analog block
+set phases [get_ports {dmy amp rst_ota}]
+set_output_delay {*}[at_mean_arrival clk] -max $settle_ns $phases
+set_output_delay {*}[at_mean_arrival clk] -min 0.0 $phases
+
+# Reset: from a rising-edge register outside, half of the half cycle to the falling-edge registers
+set_input_delay {*}[at_mean_arrival clk] -max [expr {$logic_ns / 2}] [get_ports rst_n]
+set_input_delay {*}[at_mean_arrival clk] -min 0.0 [get_ports rst_n]
+# Code and valid: captured by the receiving logic on the next rising edge
+set_output_delay {*}[at_mean_arrival clk] -max $logic_ns [get_ports {code[*] valid}]
+set_output_delay {*}[at_mean_arrival clk] -min 0.0 [get_ports {code[*] valid}]
+
+# Correction: code loads at 7.0 only. b2[6:1] are last written at 5.5 or
+# earlier and d1 at 8.5 of the conversion before, so these paths have at least
+# 1.5 cycles; b2[0], written at 6.5, keeps its half cycle.
+# Synthesis escapes the brackets in register names, so ? stands for each.
+proc regs {name bits} {
+  set found {}
+  foreach bit $bits { lappend found {*}[get_cells "$name?$bit?*"] }
+  if {[llength $found] != [llength $bits]} { error "$name: [llength $found] registers for [llength $bits] bits" }
+  return $found
+}
+set code_regs [regs code {0 1 2 3 4 5 6 7 8 9}]
+set settled [concat [regs b2 {1 2 3 4 5 6}] [regs d1 {0 1 2 3 4 5}]]
+set_multicycle_path -setup 2 -from $settled -to $code_regs
+set_multicycle_path -hold 1 -from $settled -to $code_regs
+
+# amp falls through amp_over at 15.5, after stage 2 has sampled at 15.0; the
+# OTA is next used at 9.0, so 1.5 cycles bound the path
+set_multicycle_path -setup 2 -from [get_cells {amp_over$*}] -to [get_ports {amp rst_ota}]
+set_multicycle_path -hold 1 -from [get_cells {amp_over$*}] -to [get_ports {amp rst_ota}]
