@@ -93,7 +93,9 @@ both caught.
 
 You need `signoff` (the project's sign-off tool), ngspice 45 with d_cosim and
 its Icarus library, Icarus Verilog 13, Magic, Netgen and KLayout with its
-Python module, Python 3.11 and make. Only a
+Python module, Python 3.11 and make; the logic's flow needs OpenROAD,
+Yosys with `read_slang`, OpenROAD-flow-scripts at `$FLOW_HOME` and the kit at
+`$PDK_ROOT`. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that what failed is on the pending list. The converter is not signed off: its
 run ends in SIGNOFF OPEN, with the rows and parts of `signoff/pending` open.
@@ -154,6 +156,7 @@ output is unknown after reset.
 | `benches/cdac1_weights.sp` | the extracted stage-1 array alone (`signoff/cdac1_array.toml`) | `beta`, `max_weight_error_lsb` |
 | `benches/switch_ron.sp`, `comp1.sp`, `comp2_char.sp`, `sine.sp` | characterisation that no row uses; run by hand with `signoff sim`, or `make sine` | |
 | `make logic-bench` | `tb/ctrl_tb.sv` in Icarus | `failures`, `reset_unknown_outputs` |
+| `make flow-bench` | `rtl/ctrl.sv` through the stock OpenROAD flow on sky130hd at 120 MHz, timed at a slow and a fast corner (`doc/flow.rst`) | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 The converter decks share `benches/converter_rig.sp`: vdda through 0.5 ohm
 and vref through 10 ohm, both ramped from zero, 10 uA into ibias, the input
