@@ -25,7 +25,11 @@ in ``flow/``:
   ``6_final.spef`` at one corner per session and writes
   ``7_sta_slow.rpt`` and ``7_sta_fast.rpt``. With both corners in one
   session, a forwarded strobe's latency mixes them, so the flow's own
-  ``6_finish.rpt`` (-1.54 ns worst setup slack) is not used.
+  ``6_finish.rpt`` (-1.54 ns worst setup slack) is not used. OpenSTA infers
+  no clock-gating check where a gated clock leaves through a port, so the
+  script checks each strobe gate itself: ``en1`` or ``en2`` must reach the
+  gate after the falling clock edge does (hold) and before the next rising
+  one (setup), and the report lists both margins.
 
 ``scripts/flow_figures.py`` reads the figures from the flow's reports and
 logs, and fails on a missing file, a missing section or a garbled number:
@@ -41,9 +45,10 @@ logs, and fails on a missing file, a missing section or a garbled number:
        violations of the last antenna check in the same log
    * - ``setup_slack_ns``
      - worst setup path of ``7_sta_slow.rpt``, which must agree with the
-       report's stated worst
+       report's stated worst, or the strobe gates' setup margin if lower
    * - ``hold_slack_ns``
-     - worst hold path of ``7_sta_fast.rpt``, checked the same way
+     - worst hold path of ``7_sta_fast.rpt``, checked the same way, or the
+       strobe gates' hold margin if lower
 
 Settings
 --------
@@ -81,7 +86,7 @@ Settings
      -
    * - ``NUM_CORES``
      - 1
-     - ``FLOW_THREADS=2`` for two: 4.0 minutes, the same figures
+     - ``FLOW_THREADS=2`` for two, with the same figures
    * - Work folder
      - ``build/flow``
      - ``FLOW_WORK`` moves it; each run empties it first
@@ -182,9 +187,10 @@ on the routed and extracted block:
      - at least 0 ns
      - 0.276
 
-The flow took 5.4 minutes on one thread (from ``synth`` to the second
-corner's timing); pin access takes about 80 s in each of global and
-detailed routing. Synthesis gives 279 cells; the routed block has 478
+The flow took 5.0 minutes on one thread in the run above, from ``synth``
+to the second corner's timing, and 4.3 to 6.0 minutes in four runs as the
+machine's load varied; pin access takes about 80 s in each of global and
+detailed routing. With ``FLOW_THREADS=2`` it took 4.0 minutes. Synthesis gives 279 cells; the routed block has 478
 instances with taps and repair buffers.
 
 Worst setup paths by kind:
@@ -230,10 +236,8 @@ step would have about 0.7 ns to spare; the SDC keeps the stricter reading.
 Open points
 -----------
 
-- The stock STA infers no clock-gating check at the two strobe gates.
-  ``report_arrival`` on the gates' pins of the routed block shows ``en1`` and
-  ``en2`` changing 1.0 ns (slow) and 0.3 ns (fast) after the falling clock
-  edge reaches the gate, and 2.7 ns (slow) before the next rising one, but no
-  figure checks this.
 - Hold at the fast corner is met; setup at the fast corner misses by up to
   0.21 ns on the same paths as at the slow corner.
+- The strobe gates' margins are 2.67 ns (setup, slow) and 0.32 ns (hold,
+  fast): the enables change 0.96 ns after the falling edge reaches the gate
+  at the slow corner and 0.32 ns after at the fast one.

@@ -3,7 +3,7 @@
 # Port budgets count from the mean clock arrival at the registers once the tree is built
 source /opt/signoff/sdc.tcl
 
-# 120 MHz conversion clock (README, first paragraph)
+# 120 MHz conversion clock (Skorvi architecture, first paragraph)
 create_clock -name clk -period 8.333 [get_ports clk]
 
 # Comparator strobes clk1 = clk & en1 and clk2 = clk & en2, forwarded to comp1 and comp2
@@ -14,14 +14,14 @@ create_generated_clock -name strobe2 -source [get_ports clk] -combinational [get
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Comparator inputs: driven from the comparator's output latch
+# Inputs: each driven by a small inverter
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp1 cmp2 rst_n}]
 # Outputs: two minimum driver inverters and the wire to the analog block, an estimate
 set_load 0.02 [all_outputs]
 
-# comp1 and comp2 decide in 2 ns for 0.1 mV (architecture, Blocks and ports, comp1)
+# comp1 and comp2 decide in 2 ns for 0.1 mV (Skorvi architecture, Blocks and ports, comp1)
 set decision_ns 2.0
-# Reference steps settle to 0.25 LSB in 4 ns at ss_cold (architecture, Blocks and ports, cdac1_switch)
+# Reference steps settle to 0.25 LSB in 4 ns at ss_cold (Skorvi architecture, Blocks and ports, cdac1_switch)
 set settle_ns 4.0
 # Ports to synchronous logic, which the timing plan does not budget: half the period
 set logic_ns 4.167

@@ -1,15 +1,13 @@
 #!/usr/bin/env bash
 # Stock OpenROAD flow for the conversion logic
-#
-# Runs rtl/ctrl.sv through OpenROAD-flow-scripts on sky130hd with the design
-# files in flow/, times the routed block alone at each corner, and prints the
-# figures of the flow rows. Work and logs go to build/flow (FLOW_WORK).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+# Work folder, emptied each run, and the flow's thread count
 work=${FLOW_WORK:-$root/build/flow}
 threads=${FLOW_THREADS:-1}
 
+# Tools and kit
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 for tool in openroad yosys make python3; do
@@ -47,6 +45,7 @@ fail() {
   exit 1
 }
 
+# Stock flow steps
 start=$(date +%s)
 for step in synth floorplan place cts route finish; do
   echo "flow: $step"

@@ -73,10 +73,28 @@ def path_slacks(report, side):
     return slacks
 
 
+STROBES = ("clk1", "clk2")
+
+
+def gate_margins(report, check):
+    """Setup or hold margin of each strobe gate's enable against its clock."""
+    margins = {}
+    for port, setup, hold in re.findall(
+            r"^strobe gate (\S+) setup (\S+) hold (\S+)\s*$", report, re.MULTILINE):
+        if port in margins:
+            raise FlowError(f"strobe gate {port} appears twice")
+        margins[port] = number(setup if check == "setup" else hold, f"strobe gate {port} {check}")
+    missing = [port for port in STROBES if port not in margins]
+    if missing:
+        raise FlowError(f"no strobe gate check for {', '.join(missing)}")
+    return margins
+
+
 def worst_slack(report, corner, check):
     """Worst setup or hold slack of one corner's timing report, in ns.
 
-    The worst of the listed paths must agree with the report's own worst.
+    The worst of the listed paths must agree with the report's own worst;
+    the strobe gates' margins count as slacks too.
     """
     head = re.search(r"^corner (\S+)\s*$", report, re.MULTILINE)
     if not head or head.group(1) != corner:
@@ -91,7 +109,7 @@ def worst_slack(report, corner, check):
     worst = min(slacks)
     if abs(worst - stated) > 0.001:
         raise FlowError(f"worst {check} path {worst} ns against the stated {stated} ns")
-    return worst
+    return min(worst, *gate_margins(report, check).values())
 
 
 def flow_figures(reports, logs):

@@ -106,6 +106,24 @@ class WorstSlack(unittest.TestCase):
         self.assertAlmostEqual(
             flow_figures.worst_slack(case("flow_sta_fast.rpt"), "fast", "setup"), -0.212, places=6)
 
+    def test_gate_margin_below_the_paths_is_the_figure(self):
+        print("flow figures: a strobe gate's hold margin of 0.1 below paths of 0.276, either gate")
+        report = case("flow_sta_fast.rpt")
+        for port in ("clk1", "clk2"):
+            text = re.sub(rf"(?m)^strobe gate {port} setup (\S+) hold \S+$",
+                          rf"strobe gate {port} setup \1 hold 0.1000", report)
+            self.assertNotEqual(text, report)
+            self.assertAlmostEqual(flow_figures.worst_slack(text, "fast", "hold"), 0.1, places=6)
+
+    def test_gate_setup_margins_in_both_orders(self):
+        print("flow figures: strobe gate setup margins of -2.7022 and 2.6677, either order")
+        report = case("flow_sta_slow.rpt").replace("clk1 setup 2.7022", "clk1 setup -2.7022")
+        lines = report.splitlines(keepends=True)
+        first = next(i for i, line in enumerate(lines) if line.startswith("strobe gate"))
+        lines[first], lines[first + 1] = lines[first + 1], lines[first]
+        for text in (report, "".join(lines)):
+            self.assertAlmostEqual(flow_figures.worst_slack(text, "slow", "setup"), -2.7022, places=6)
+
     def test_stated_worst_must_match_the_paths(self):
         print("flow figures: a stated worst of -0.583 against paths down to -1.166")
         report = case("flow_sta_slow.rpt").replace("worst setup slack -1.1661", "worst setup slack -0.5830")
@@ -137,6 +155,7 @@ class BadInput(unittest.TestCase):
             "no violation count": {"route_log": route.replace("[INFO DRT-0199]", "[INFO DRT-0198]")},
             "no antenna check": {"route_log": re.sub(r"(?m)^\[INFO ANT-0002\].*\n", "", route)},
             "a DRC report that lists violations of a clean route": {"drc": case("flow_route_drc.rpt")},
+            "no clk2 gate check": {"slow": re.sub(r"(?m)^strobe gate clk2 .*\n", "", slow)},
         }.items():
             print(f"flow figures: {label}")
             self.assert_fails(FlowRun(**texts))
@@ -147,6 +166,7 @@ class BadInput(unittest.TestCase):
         for label, texts in {
             "a garbled path slack": {"slow": slow.replace("-1.166   slack", "-1.1x6   slack")},
             "a worst slack of nan": {"slow": slow.replace("worst setup slack -1.1661", "worst setup slack nan")},
+            "a garbled gate margin": {"slow": slow.replace("clk1 setup 2.7022", "clk1 setup 2.70.22")},
             "a garbled violation count": {"route_log": route.replace("violations = 0.", "violations = O.")},
             "a fractional antenna count": {"route_log": route.replace("Found 0 net", "Found 0.5 net")},
         }.items():
