@@ -2,6 +2,9 @@ Stage-1 comparator bench
 
 * input common mode and summing-node capacitance
 .param vcm=0.7 cs=1.9p rbias=10meg
+* overdrive past each trip point for the decision time, passed to the control lines
+.param od=0.1m
+vod od 0 dc {od}
 * supply ramp end, first strobe, clock period
 .param tr=2n tclk=4n tper=8.3333n
 
@@ -59,6 +62,7 @@ option noinit
 setplot const
 let vh = 0.5*@vnzs[dc]
 let vcm = @vnzc[dc]
+let od = @vod[dc]
 let bad = 0
 
 * bias correction
@@ -180,8 +184,8 @@ if (abs(tripn-off0) gt 4.9m) or (abs(tripp-off0) gt 4.9m)
 end
 
 * decision time, outp rising; kickback, integration time and energy
-let vpv = vcmb + (tripn+0.1m)/2
-let vnv = vcmb - (tripn+0.1m)/2
+let vpv = vcmb + (tripn+od)/2
+let vnv = vcmb - (tripn+od)/2
 alter vbp dc = $&vpv
 alter vbn dc = $&vnv
 alter @ebp[gain] = -5m
@@ -229,8 +233,8 @@ end
 destroy all
 
 * decision time, outn rising; then the clock is held high for the static current
-let vpv = vcmb + (tripp-0.1m)/2
-let vnv = vcmb - (tripp-0.1m)/2
+let vpv = vcmb + (tripp-od)/2
+let vnv = vcmb - (tripp-od)/2
 alter vbp dc = $&vpv
 alter vbn dc = $&vnv
 alter @ebp[gain] = 5m

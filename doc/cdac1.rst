@@ -337,13 +337,77 @@ The transmission gates that these switches replace ran from 476 ohm (tt) and
 1415 ohm (ss_cold) at their worst for bit 5, highest near the input common
 mode.
 
+Trial settling
+--------------
+
 At ss_cold the bit-5 reference gate gives a time constant near 0.9 ns with the
-0.6 pF that the plate presents, so a stage-1 trial settles to about 1 mV at
-the summing node in the 3.7 ns left before the next strobe, not to the
-quarter LSB that the plan budgets. The stage-1 redundancy corrects decision
-errors of up to about 58 mV at the input, and the last trial and the dummy
-step settle during the 50 ns of amplification, so the residue is not
-affected.
+0.6 pF that the plate presents, so a stage-1 trial does not settle to the
+quarter LSB that the plan budgets in the half cycle before its strobe. It
+need not: the stage-1 redundancy corrects decision errors of up to about
+58 mV at the input, and the last trial and the dummy step settle during the
+50 ns of amplification, so the residue is not affected.
+
+A settling error is harmless while it stays within the plan's share for
+settling and kickback, 13 mV at the input (Skorvi architecture, Budgets). ``benches/trial1_settle.sp`` measures how long a
+trial takes to get there. It runs the switch block, the array, comp1 and the
+OTA inputs as in the top level, at a DC input of +0.78 V or -0.78 V
+(parameter ``vin``), tracks from power-up for 825 ns and then applies the six
+trials that the SAR would, each held for two cycles so that it settles
+fully. ``trk1`` and the bits come from sources with 100 ps edges, as the
+logic's ports drive them in the top level, so each time counts from the
+port edge and includes the drivers and the switch sequencing. At +0.78 V
+each trial sets one bit; at -0.78 V it also clears the bit above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``settle_first_ns``
+     - ``trk1`` edge to the last excursion beyond 13 mV (at the input) of
+       the first trial's final level
+   * - ``settle_ns``
+     - The same for the five bit trials, from the bit edge; the worst
+   * - ``settle_first_full_ns``, ``settle_full_ns``
+     - The same to 43 mV: the 58 mV that the redundancy corrects less
+       comp1's 15 mV offset budget
+   * - ``gain_top``
+     - Top-plate difference per volt at the input, from the bit-4 trial
+
+Run it with ``signoff sim signoff/skorvi.toml trial1_settle --corner ss_cold
+--at vin=0.78,-0.78``. Each run took 5.5 minutes on a loaded machine. From
+the extracted array and the schematics of the switches, comp1 and the OTA,
+at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``vin`` = +0.78 V
+     - ``vin`` = -0.78 V
+   * - ``settle_first_ns``
+     - 3.42
+     - 3.32
+   * - ``settle_ns``
+     - 2.82
+     - 1.72
+   * - ``settle_first_full_ns``
+     - 3.24
+     - 3.22
+   * - ``settle_full_ns``
+     - 1.86
+     - 1.42
+   * - ``gain_top``
+     - 0.753
+     - 0.754
+
+The slowest bit trial is bit 4, the largest step after the first. The first
+trial's time changes little with the tolerance (3.24 to 3.42 ns), which
+points to a delay before the plates move rather than to the time constant;
+the bench does not separate the two. comp1 stays in reset here, so its
+kickback is not in these figures. The logic's port budgets for ``trk1`` and
+``b1`` (3.45 ns and 3.0 ns before the strobe) come from them; see the logic
+flow note. Only ss_cold was run.
 
 Sampling linearity
 ------------------

@@ -107,7 +107,8 @@ DAC bottom plates) is driven through 100 ohm, and whose top is biased through
 supply ramps from zero through 0.5 ohm; ``clk`` comes from a logic inverter
 driven by a pulse with 100 ps edges; each output drives a logic inverter.
 The input common mode is the parameter ``vcm`` (0.70 V and 0.75 V); use
-``signoff sim ... --at vcm=...`` to move it.
+``signoff sim ... --at vcm=...`` to move it. The parameter ``od`` (0.1 mV)
+sets how far past the trip points the decision time is taken.
 
 The deck runs in this order and reports its progress:
 
@@ -118,8 +119,8 @@ The deck runs in this order and reports its progress:
    10 mV preset strobe of the opposite sign, stepped in and out through the
    bottom plates, precedes the strobe under test. ``offset_mv`` is their
    mean and ``hysteresis_mv`` their difference.
-4. It strobes 0.1 mV past each trip point, with the same history, and takes
-   the slower of the two ``clk``-to-output times as ``delay_ns``.
+4. It strobes ``od`` (0.1 mV) past each trip point, with the same history,
+   and takes the slower of the two ``clk``-to-output times as ``delay_ns``.
 5. It runs a ``.noise`` analysis of a second copy of the cell, held in its
    integration phase.
 
@@ -136,10 +137,10 @@ Figures it prints:
      - Trip point after a high decision less the one after a low decision.
    * - ``delay_ns``
      - ``clk`` rising (50 %) to ``outp`` or ``outn`` rising (50 %) for an input
-       0.1 mV past the trip point; the slower direction.
+       ``od`` (0.1 mV) past the trip point; the slower direction.
    * - ``kickback_mv``
      - Largest change of ``v(inp) - v(inn)`` during a strobe, from the 10 mV
-       preset strobe and the 0.1 mV strobe.
+       preset strobe and the ``od`` strobe.
    * - ``kick_cm_mv``
      - Largest change of the input common mode during the preset strobe.
    * - ``kick_residual_uv``
@@ -471,6 +472,12 @@ Every sample meets the row, so comp1's pair keeps its size.
 These two corners were run on the present pair; tt and ss_hot were not. The
 decision time at ss_cold is for 0.75 V on 0.3 pF; on the stage-2 DAC the
 plates sit at 0.91 V, and the searches below decide within half a cycle.
+
+At 0.84 V, the low end of the stage-2 top plates' common mode, and ss_cold,
+``comp2`` decides 0.1 mV in 1.44 ns and 2 mV, a quarter of a stage-2 step
+at the comparator, in 0.94 ns (nominal devices, ``signoff sim
+signoff/skorvi.toml comp2_char --corner ss_cold --at vcm=0.84 --at
+od=0.1m,2m``). The logic's ``cmp2`` budget is 1.5 ns from these figures.
 
 **Offset, 20 fixed-seed mismatch samples at each corner** (same benches and
 common modes, ``--samples 20``); sigma is about the mean:

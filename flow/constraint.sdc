@@ -19,31 +19,46 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp1 cmp2 r
 # Outputs: two minimum driver inverters and the wire to the analog block, an estimate
 set_load 0.02 [all_outputs]
 
-# comp1 and comp2 decide in 2 ns for 0.1 mV (Skorvi architecture, Blocks and ports, comp1)
-set decision_ns 2.0
-# Reference steps settle to 0.25 LSB in 4 ns at ss_cold (Skorvi architecture, Blocks and ports, cdac1_switch)
-set settle_ns 4.0
+# Port budgets; trials and decisions from measurements at ss_cold, rounded up
+# comp1: 0.83 ns for 0.1 mV, slowest of 20 mismatch samples at 0.70 V (Comparators, Results; comp1 delay_ns, signoff sim signoff/skorvi.toml comp1 --corner ss_cold --samples 20)
+set decision1_ns 1.0
+# comp2: 1.44 ns for 0.1 mV and 0.94 ns for 2 mV (a quarter step) at 0.84 V (Comparators, Results; comp2_char delay_ns, signoff sim signoff/skorvi.toml comp2_char --corner ss_cold --at vcm=0.84 --at od=0.1m,2m)
+set decision2_ns 1.5
+# trk1: the first trial settles to 13 mV at the input, the plan's settling and kickback share of the 58 mV that the redundancy corrects, in 3.42 ns (Stage-1 array and switches, Trial settling; trial1_settle settle_first_ns, signoff sim signoff/skorvi.toml trial1_settle --corner ss_cold --at vin=0.78,-0.78)
+set settle_trk1_ns 3.45
+# b1: the bit trials settle to 13 mV at the input in 2.82 ns (Stage-1 array and switches, Trial settling; trial1_settle settle_ns, same command)
+set settle_b1_ns 3.0
+# b2, trk2: settle to a quarter LSB2 at comp2 in 2.41 ns, the first trial in 2.21 ns (Stage-2 DAC, Results; cdac2 settle_ns and settle_first_ns, signoff sim CONFIG cdac2 --corner ss_cold)
+set settle2_ns 3.0
+# Hold: a trial stays while the comparator decides, 2 ns for 0.1 mV (Skorvi architecture, Blocks and ports)
+set hold_ns 2.0
+# amp and rst_ota: settled before the next clock edge in the analog block; the timing plan gives no figure
+set phase_ns 4.0
 # Ports to synchronous logic, which the timing plan does not budget: half the period
 set logic_ns 4.167
 
-# A decision is ready decision_ns after its strobe; the latch holds it until the next strobe
-set_input_delay -clock strobe1 -max $decision_ns [get_ports cmp1]
+# A decision is ready its decision time after its strobe; the latch holds it until the next strobe
+set_input_delay -clock strobe1 -max $decision1_ns [get_ports cmp1]
 set_input_delay -clock strobe1 -min 0.0 [get_ports cmp1]
-set_input_delay -clock strobe2 -max $decision_ns [get_ports cmp2]
+set_input_delay -clock strobe2 -max $decision2_ns [get_ports cmp2]
 set_input_delay -clock strobe2 -min 0.0 [get_ports cmp2]
 
 # A trial settles before the strobe that reads it, and holds while the comparator decides
-set_output_delay -clock strobe1 -max $settle_ns [get_ports {trk1 b1[*]}]
-set_output_delay -clock strobe1 -min -$decision_ns [get_ports {trk1 b1[*]}]
-set_output_delay -clock strobe2 -max $settle_ns [get_ports {trk2 b2[*]}]
-set_output_delay -clock strobe2 -min -$decision_ns [get_ports {b2[*]}]
+set_output_delay -clock strobe1 -max $settle_trk1_ns [get_ports trk1]
+set_output_delay -clock strobe1 -max $settle_b1_ns [get_ports {b1[*]}]
+set_output_delay -clock strobe1 -min -$hold_ns [get_ports {trk1 b1[*]}]
+set_output_delay -clock strobe2 -max $settle2_ns [get_ports {trk2 b2[*]}]
+set_output_delay -clock strobe2 -min -$hold_ns [get_ports {b2[*]}]
 # trk2 moves on rising edges at 9.0 and 15.0, where clk2 stays low
 set_output_delay -clock strobe2 -min 0.0 [get_ports trk2]
 
-# Dummy step and OTA phases settle before the next clock edge in the analog block
-set phases [get_ports {dmy amp rst_ota}]
-set_output_delay {*}[at_mean_arrival clk] -max $settle_ns $phases
+# OTA phases settle before the next clock edge in the analog block
+set phases [get_ports {amp rst_ota}]
+set_output_delay {*}[at_mean_arrival clk] -max $phase_ns $phases
 set_output_delay {*}[at_mean_arrival clk] -min 0.0 $phases
+# dmy: the dummy step settles during the 50 ns of amplification, so dmy, launched at 8.5, need only arrive by the edge at 9.0 that launches amp (Stage-1 array and switches, Trial settling)
+set_output_delay {*}[at_mean_arrival clk] -max 0.0 [get_ports dmy]
+set_output_delay {*}[at_mean_arrival clk] -min 0.0 [get_ports dmy]
 
 # Reset: from a rising-edge register outside, half of the half cycle to the falling-edge registers
 set_input_delay {*}[at_mean_arrival clk] -max [expr {$logic_ns / 2}] [get_ports rst_n]
@@ -71,3 +86,9 @@ set_multicycle_path -hold 1 -from $settled -to $code_regs
 # OTA is next used at 9.0, so 1.5 cycles bound the path
 set_multicycle_path -setup 2 -from [get_cells {amp_over$*}] -to [get_ports {amp rst_ota}]
 set_multicycle_path -hold 1 -from [get_cells {amp_over$*}] -to [get_ports {amp rst_ota}]
+
+# trk1 rises at 15.5 to start tracking; en1 is low from 8.5 to 2.5, so no
+# strobe1 reads it before 3.0 and the rise has 3.5 cycles. Its fall at 2.5
+# keeps the half cycle to the strobe at 3.0.
+set_multicycle_path -setup 4 -rise_to [get_ports trk1]
+set_multicycle_path -hold 3 -rise_to [get_ports trk1]
