@@ -37,7 +37,7 @@ Its loop is the only feedback loop of the bias network. The loop bench
 breaks it at ``rfbl``, a 0.3 ohm ``res_generic_m1`` link between the
 resistor and the amplifier's input, and the residue bench shows that it
 starts from the zero-supply ramp (see the results). Mirrors of that current feed
-the ``vcm_in`` string (21 uA) and the PMOS cascode bias (2.5 uA). Every
+the ``vcm_in`` string (21 uA) and the PMOS cascode bias (10 uA). Every
 resistor drop in the signal path's bias is therefore a resistor ratio times
 ``vref`` and does not follow the resistor corner (plus or minus 15 %).
 
@@ -52,10 +52,17 @@ level follows Vgs of the pair at every corner, and the input-pair and cascode
 drains follow it. ``vcm_in`` has 1 pF of decoupling; its generator impedance
 is about 30 kohm.
 
-**PMOS cascode bias.** A cascode replica (half a finger at 2.5 uA) hangs
-0.28 V below ``vdda`` through a resistor carrying the reference current, so
-the loads get the same drain room at every corner and any extra supply goes
-to the cascodes.
+**PMOS cascode bias.** A cascode replica (two cascode fingers at 10 uA, the
+cascode's density) hangs 0.28 V below ``vdda`` through a 28 kohm resistor
+carrying twice the reference current, so the loads get the same drain room
+at every corner and any extra supply goes to the cascodes. ``vcp`` is
+decoupled to ``vdda`` and starts at the supply; the 10 uA sink brings it
+down over its 1 pF and the cascode gates within the start-up. The sink and
+its copy (``xmnc``, ``xmnq``) are W 4, L 2. At 2.5 uA on W 1, L 0.5 mirrors
+their mismatch set ``vcp``'s slew and final level (two samples at ss_hot
+differed by 60 % in that current), and in slow samples the loads were still
+out of saturation when the residue was judged (see the note on the CMFB
+under mismatch).
 
 **CMFB.** Two 15 fF sense caps join the outputs at ``cmc``, which drives the
 eight controlled tail units. Two 45 fF refresh caps sit between ``vref`` and
@@ -362,6 +369,69 @@ ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
      - 0.005 mV
      - 0.011 mV
      - 1 mV
+
+The table above predates the 10 uA PMOS cascode bias, which adds 7.5 uA
+from ``vdda``. After that change, ``signoff sim signoff/skorvi.toml BENCH
+--corner C`` (schematic OTA, extracted array; psrr and residue_gain with
+``--samples``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - loop, ``pm_deg``
+     - 87.8 deg
+     - 89.8 deg
+     - 92.3 deg
+     - 87.5 deg
+   * - loop, ``cm_pm_deg``
+     - 83.8 deg
+     - 84.6 deg
+     - 77.1 deg
+     - 83.8 deg
+   * - loop, ``bias_pm_deg``
+     - 63.1 deg
+     - 65.9 deg
+     - 69.8 deg
+     - 59.1 deg
+   * - loop, ``dc_gain_db``
+     - 69.3 dB
+     - 63.9 dB
+     - 72.4 dB
+     - 61.5 dB
+   * - residue, ``settle_error_mv``
+     - 0.011 mV
+     - 0.54 mV
+     - 0.070 mV
+     - 0.11 mV
+   * - residue, ``gain``
+     - 7.982
+     - 7.977
+     - 7.990
+     - 7.952
+   * - residue, ``bias_error_mv``
+     - 1.45 mV
+     - 1.20 mV
+     - 1.43 mV
+     - 1.58 mV
+   * - psrr, ``psrr_db``, worst of 4 samples
+     - 78.4 dB
+     - 75.1 dB
+     -
+     -
+   * - residue_gain, ``gain``, worst of 10 samples
+     - 7.978
+     - 7.978
+     - 7.986
+     - 7.954
+
+The reference amplifier's margin falls by 1.4 to 1.6 degrees at every
+corner, most likely because ``xmpq``, now four times as wide, loads its
+output more; ff_hot keeps 4 degrees over the 55-degree bar.
 
 The power is the bench supply current times ``vdd`` with the OTA in
 amplification; 16 to 20 uW of it is the 10 uA bench current into ``ibias``.

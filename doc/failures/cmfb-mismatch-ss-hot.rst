@@ -10,20 +10,117 @@ residue --corner ss_hot --samples 10``, extracted array, 90 uA OTA), the gain
 ran from 7.86 to 7.98, the settling error from 0.50 to 4.0 mV, and the
 positive output at the end of the fifth frame from 0.97 to 1.13 V, so the
 output common mode ranged from about 0.77 to 0.93 V (sigma 54 mV) where the
-nominal run holds it at vref. The other corners were not run this way.
+nominal run holds it at vref. With the gain taken from later frames the row
+read 7.66 at ss_hot and 7.76 at ss_cold.
 
-What is known
--------------
-In the worst sample (6) of the short gain deck the outputs sat at 1.074 and
-0.898 V at the end of the third frame, the CMFB node 15 mV below ``vbn``, and
-the PMOS load drains 28 mV below vdda, so the loads were out of saturation
-and the OTA's gain had collapsed. Taking the gain from later frames moved
-the worst sample from 7.55 to 7.66 only, so the spread is not start-up alone.
-The CMFB's switches (lvt 1/0.15 n, 2/0.35 p) inject charge onto sense caps
-of 15 fF; a mismatch in their thresholds is a likely source of a common-mode
-error this large, but it was not shown.
+In the worst sample the outputs sat at 1.074 and 0.898 V at the end of the
+third frame, the CMFB node 15 mV below ``vbn`` and the PMOS load drains
+28 mV below vdda: the loads were out of saturation and the OTA's gain had
+collapsed. The CMFB's switches were suspected first.
+
+Cause
+-----
+The CMFB is not the cause. The PMOS cascode bias ``vcp`` had not settled
+when the bench judges the gain, and how far it had come depended on the
+mismatch of one small mirror.
+
+``vcp`` is decoupled to vdda (1 pF, ``xdvcp``) and carries the gates of the
+PMOS cascodes (about 2 pF more), so it starts at the supply. Only the
+2.5 uA sink ``xmnc`` (W 1, L 0.5, a copy of ``xmnq`` fed by ``xmpq`` from the
+reference amplifier) brings it down, and near its final level it settles
+through the 112 kohm ``xrcp`` and the replica diode with a time constant of
+about 290 ns. While ``vcp`` is high the cascode sources, and with them the
+load drains, sit near vdda, and the output common mode sits high.
+In a sample whose sink draws less, ``vcp`` falls more slowly and settles
+higher, with less drain room for the loads.
+
+A scratch copy of the samples' decks that saved the OTA's inner nodes, run
+for 3 us at ss_hot (schematic OTA, extracted array), shows it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Gain
+     - ``vcp`` at 884 / 1184 ns / settled
+     - Load drain room, settled
+     - Output CM at 884 / 1184 ns / settled
+   * - 6 (worst)
+     - 7.659
+     - 0.987 / 0.889 / 0.828 V
+     - 0.20 V
+     - 0.989 / 0.840 / 0.809 V
+   * - 8 (best)
+     - 7.977
+     - 0.717 / 0.650 / 0.614 V
+     - 0.37 V
+     - 0.788 / 0.812 / 0.818 V
+
+Both samples reach the same differential output (0.185 and 0.183 V) once
+settled, so the steady amplifier is fine; the spread is in its start-up. The
+CMFB node sits within 10 mV of ``vbn`` in both.
+
+A threshold shift of one device at a time, as a DC source in series with its
+gate in a scratch copy of the ss_hot deck without mismatch, names the
+device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - ``residue_gain.gain`` at ss_hot
+   * - none
+     - 7.947
+   * - ``xmnc`` (W 1, L 0.5), 25 mV less gate drive
+     - 7.618
+   * - ``xmpq`` (W 5, L 2), 25 mV less gate drive
+     - 7.746
+
+A 25 mV shift of ``xmnc`` alone gives a gain below the worst of the ten
+samples. Even without mismatch ``vcp`` was still falling by 27 mV a frame in
+the last judged frame.
+
+Attempts
+--------
+Every attempt is judged with these two runs (schematic OTA, extracted
+array):
+
+.. code-block:: sh
+
+   signoff sim signoff/skorvi.toml residue_gain --corner ss_hot --samples 10 --out build/rg_sshot -j 2
+   signoff sim signoff/skorvi.toml residue_gain --corner ss_cold --samples 10 --out build/rg_sscold -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - ss_hot, worst (range, sigma)
+     - ss_cold, worst (range, sigma)
+     - Drift between the two +0.2 V frames, ss_hot
+   * - Before: cascode bias at 2.5 uA, mirrors W 1 L 0.5, 112 kohm
+     - 7.659 (7.659 to 7.977, 0.102)
+     - 7.76 (from the whole sign-off run; not rerun)
+     - 0.18 to 8.7 mV
+   * - Attempt 1: cascode bias at 10 uA, mirrors W 4 L 2, 28 kohm
+     - 7.978 (7.978 to 7.984, 0.0023)
+     - 7.986 (7.986 to 7.994, 0.0022)
+     - -0.28 to 0.06 mV
+
+Attempt 1 raises the branch current four times, so ``vcp`` slews four times
+faster and settles through a quarter of the resistance, and builds the
+mirror ``xmnq``/``xmnc`` sixteen times larger in area (W 4, L 2), which
+quarters its threshold mismatch (the kit's 3.4 mV um over the root of the
+area: 1.2 mV a device) and runs it at four times the current per square. ``xmpq`` becomes two copies of ``xmpv``
+and the replica ``xmcr`` two cascode fingers, which keeps the replica at the
+cascode's current density and the drop at 0.28 V. It adds 7.5 uA from vdda.
 
 Fix
 ---
-Not made yet; the row stays in ``signoff/pending`` with its best figure. The
-nominal residue, settling and loop rows hold at every corner.
+Attempt 1 is the fix; ``doc/ota.rst`` describes the new bias. After it, at
+tt and ss_hot on the schematic OTA with the extracted array, the residue
+bench gives settling errors of 0.011 and 0.54 mV (0.026 and 0.82 before),
+gains of 7.982 and 7.977 and bias errors of 1.45 and 1.20 mV; the loop bench
+gives 87.8 and 89.8 degrees, CM margins of 83.8 and 84.6 degrees, reference
+loop margins of 63.1 and 65.9 degrees (64.7 and 67.3 before; 59.1 at
+ff_hot) and DC gains of 69.3 and 63.9 dB; psrr with
+4 samples gives 78.4 and 75.1 dB.
