@@ -370,8 +370,10 @@ ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
      - 0.011 mV
      - 1 mV
 
-The table above predates the 10 uA PMOS cascode bias, which adds 7.5 uA
-from ``vdda``. After that change, ``signoff sim signoff/skorvi.toml BENCH
+The table above predates the 10 uA PMOS cascode bias, whose two branches
+(``xmpq`` into ``xmnq``, the replica into ``xmnc``) draw 15 uA more from
+``vdda`` than at 2.5 uA: the staircase's ``power_mw`` at tt went from 0.502
+to 0.530 mW (0.465 mW at ss_hot). After that change, ``signoff sim signoff/skorvi.toml BENCH
 --corner C`` (schematic OTA, extracted array; psrr and residue_gain with
 ``--samples``) gave:
 
@@ -432,6 +434,13 @@ from ``vdda``. After that change, ``signoff sim signoff/skorvi.toml BENCH
 The reference amplifier's margin falls by 1.4 to 1.6 degrees at every
 corner, most likely because ``xmpq``, now four times as wide, loads its
 output more; ff_hot keeps 4 degrees over the 55-degree bar.
+
+At zero input common-mode shift the loop bench's ``margins`` lines now give
+the PMOS loads 0.142, 0.103, 0.145 and 0.139 V at tt, ss_hot, ss_cold and
+ff_hot. The Levels and Headroom tables above predate the rig's present
+summing-node level: the circuit before this change, rerun at ff_hot, gives
+the same levels as after it (summing nodes 0.712 V, input pair 0.051 V, and
+9 mV with the input common mode 50 mV high, where the gain is 53.7 dB).
 
 The power is the bench supply current times ``vdd`` with the OTA in
 amplification; 16 to 20 uW of it is the 10 uA bench current into ``ibias``.

@@ -68,13 +68,17 @@ device:
    :header-rows: 1
 
    * - Shift
-     - ``residue_gain.gain`` at ss_hot
+     - ``residue_gain.gain`` at ss_hot, before
+     - after attempt 1
    * - none
      - 7.947
-   * - ``xmnc`` (W 1, L 0.5), 25 mV less gate drive
+     - 7.980
+   * - ``xmnc``, 25 mV less gate drive
      - 7.618
-   * - ``xmpq`` (W 5, L 2), 25 mV less gate drive
+     - 7.959
+   * - ``xmpq``, 25 mV less gate drive
      - 7.746
+     - not run
 
 A 25 mV shift of ``xmnc`` alone gives a gain below the worst of the ten
 samples. Even without mismatch ``vcp`` was still falling by 27 mV a frame in
@@ -110,17 +114,25 @@ Attempt 1 raises the branch current four times, so ``vcp`` slews four times
 faster and settles through a quarter of the resistance, and builds the
 mirror ``xmnq``/``xmnc`` sixteen times larger in area (W 4, L 2), which
 quarters its threshold mismatch (the kit's 3.4 mV um over the root of the
-area: 1.2 mV a device) and runs it at four times the current per square. ``xmpq`` becomes two copies of ``xmpv``
-and the replica ``xmcr`` two cascode fingers, which keeps the replica at the
-cascode's current density and the drop at 0.28 V. It adds 7.5 uA from vdda.
+area: 1.2 mV a device) and runs it at four times the current per square.
+``xmpq`` becomes two copies of ``xmpv`` and the replica ``xmcr`` two cascode
+fingers, which keeps the replica at the cascode's current density and the
+drop at 0.28 V. Its two branches draw 15 uA more from vdda: the staircase's
+``power_mw`` at tt goes from 0.502 to 0.530 mW against 0.8 mW.
 
 Fix
 ---
-Attempt 1 is the fix; ``doc/ota.rst`` describes the new bias. After it, at
-tt and ss_hot on the schematic OTA with the extracted array, the residue
-bench gives settling errors of 0.011 and 0.54 mV (0.026 and 0.82 before),
-gains of 7.982 and 7.977 and bias errors of 1.45 and 1.20 mV; the loop bench
-gives 87.8 and 89.8 degrees, CM margins of 83.8 and 84.6 degrees, reference
-loop margins of 63.1 and 65.9 degrees (64.7 and 67.3 before; 59.1 at
-ff_hot) and DC gains of 69.3 and 63.9 dB; psrr with
-4 samples gives 78.4 and 75.1 dB.
+Attempt 1 is the fix; ``doc/ota.rst`` describes the new bias. With it the
+row also holds at tt (7.978 to 7.991, sigma 0.0041) and ff_hot (7.954 to
+7.970, sigma 0.0047), 10 samples each (worst 7.92 and 7.94 before). The
+same 25 mV shift of the new ``xmnc`` (W 4, L 2, about 20 of its sigmas)
+costs 0.02 of gain, where it cost 0.33 before.
+
+At tt and ss_hot (schematic OTA, extracted array) the residue bench gives
+settling errors of 0.011 and 0.54 mV (0.026 and 0.82 before), gains of 7.982
+and 7.977 and bias errors of 1.45 and 1.20 mV; the loop bench gives phase
+margins of 87.8 and 89.8 degrees, CM margins of 83.8 and 84.6 degrees,
+reference-loop margins of 63.1 and 65.9 degrees (64.7 and 67.3 before; 59.1
+at ff_hot, 60.7 before) and DC gains of 69.3 and 63.9 dB; psrr with 4
+samples gives 78.4 and 75.1 dB; the staircase gives 0.57 LSB at both, with
+the same codes at tt as before. ``doc/ota.rst`` lists all four corners.
