@@ -424,7 +424,7 @@ to 0.530 mW (0.465 mW at ss_hot). After that change, ``signoff sim signoff/skorv
      - 78.4 dB
      - 75.1 dB
      -
-     -
+     - 65.6 dB
    * - residue_gain, ``gain``, worst of 10 samples
      - 7.978
      - 7.978
