@@ -370,12 +370,30 @@ ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
      - 0.011 mV
      - 1 mV
 
-The table above predates the 10 uA PMOS cascode bias, whose two branches
-(``xmpq`` into ``xmnq``, the replica into ``xmnc``) draw 15 uA more from
-``vdda`` than at 2.5 uA: the staircase's ``power_mw`` at tt went from 0.502
-to 0.530 mW (0.465 mW at ss_hot). After that change, ``signoff sim signoff/skorvi.toml BENCH
---corner C`` (schematic OTA, extracted array; psrr and residue_gain with
-``--samples``) gave:
+The power is the bench supply current times ``vdd`` with the OTA in
+amplification; 16 to 20 uW of it is the 10 uA bench current into ``ibias``.
+The settling figure came from a transient of an earlier loop bench, no longer
+in the project, with a 28.6 mV differential input on the sampled bottom
+plates and the twelfth amplification held for 400 ns: it is the output 45 ns
+into amplification less the output 390 ns into it (the final residue is 0.398
+to 0.399 V). Both are one-off checks outside the repository; the residue
+bench is the one that judges settling.
+
+The feedback factor is the loop gain over the open-loop gain at 10 Hz. It
+includes the input pair's Miller capacitance, which is large at low frequency:
+one OTA input is 0.96 pF at 10 Hz and 0.23 pF from 1 MHz to 100 MHz at tt
+(0.61 pF and 0.22 pF at ff_hot; scratch AC run). Near the crossover the
+feedback factor is therefore about 0.11. At +/-0.5 V output the static loop
+gain, open-loop gain times the feedback factor at 10 Hz, is 113 at ff_hot, 126
+at ss_hot, 206 at tt and 303 at ss_cold. The residue bench measures the
+closed-loop gain itself.
+
+The first table of this section predates the 10 uA PMOS cascode bias, whose
+two branches (``xmpq`` into ``xmnq``, the replica into ``xmnc``) draw 15 uA
+more from ``vdda`` than at 2.5 uA: the staircase's ``power_mw`` at tt went from 0.502
+to 0.530 mW (0.465 mW at ss_hot). After that change, ``signoff sim
+signoff/skorvi.toml BENCH --corner C`` (schematic OTA, extracted array; psrr
+and residue_gain with ``--samples``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -441,24 +459,6 @@ ff_hot. The Levels and Headroom tables above predate the rig's present
 summing-node level: the circuit before this change, rerun at ff_hot, gives
 the same levels as after it (summing nodes 0.712 V, input pair 0.051 V, and
 9 mV with the input common mode 50 mV high, where the gain is 53.7 dB).
-
-The power is the bench supply current times ``vdd`` with the OTA in
-amplification; 16 to 20 uW of it is the 10 uA bench current into ``ibias``.
-The settling figure came from a transient of an earlier loop bench, no longer
-in the project, with a 28.6 mV differential input on the sampled bottom
-plates and the twelfth amplification held for 400 ns: it is the output 45 ns
-into amplification less the output 390 ns into it (the final residue is 0.398
-to 0.399 V). Both are one-off checks outside the repository; the residue
-bench is the one that judges settling.
-
-The feedback factor is the loop gain over the open-loop gain at 10 Hz. It
-includes the input pair's Miller capacitance, which is large at low frequency:
-one OTA input is 0.96 pF at 10 Hz and 0.23 pF from 1 MHz to 100 MHz at tt
-(0.61 pF and 0.22 pF at ff_hot; scratch AC run). Near the crossover the
-feedback factor is therefore about 0.11. At +/-0.5 V output the static loop
-gain, open-loop gain times the feedback factor at 10 Hz, is 113 at ff_hot, 126
-at ss_hot, 206 at tt and 303 at ss_cold. The residue bench measures the
-closed-loop gain itself.
 
 Benches
 -------
