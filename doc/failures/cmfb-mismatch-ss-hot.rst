@@ -135,4 +135,5 @@ margins of 87.8 and 89.8 degrees, CM margins of 83.8 and 84.6 degrees,
 reference-loop margins of 63.1 and 65.9 degrees (64.7 and 67.3 before; 59.1
 at ff_hot, 60.7 before) and DC gains of 69.3 and 63.9 dB; psrr with 4
 samples gives 78.4 and 75.1 dB; the staircase gives 0.57 LSB at both, with
-the same codes at tt as before. ``doc/ota.rst`` lists all four corners.
+the same codes at tt as before, and 0.28 LSB at ff_hot, where its lowest
+stage-2 code is 41 (38 in the last whole run; at most 47). ``doc/ota.rst`` lists all four corners.
