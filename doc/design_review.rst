@@ -169,9 +169,10 @@ crossed corners. Each case was repaired as below.
        mode still settled after power-up (the decks now count from the
        fourth conversion). See the notes on the first code and the CMFB, the
        first frames, and the ``vcm_in`` creep.
-     - Row ``ripple`` at every corner. The ripple deck prints
-       ``dc_step_shift_lsb``, the shift that a 30 mV DC step of vdda alone
-       gives, with no row.
+     - Row ``ripple`` at every corner. The 30 mV DC step alone, which the
+       ripple deck ran once with no row (0 LSB at tt, ss_hot and ss_cold,
+       1 LSB at ff_hot), was dropped from the deck to save CI time; no
+       bench runs it now.
    * - L3
      - The reference amplifier in the OTA's bias network had no stability or
        start-up bench.

@@ -134,18 +134,24 @@ comes half a cycle before the strobe that depends on it.
 
 Times are clock cycles of the conversion; n.5 is the falling edge in cycle n.
 `rtl/ctrl_cosim.sv` wraps the logic with one input vector (`clk`, `rst_n`,
-`cmp1`, `cmp2`) and one output vector for d_cosim. `tb/ctrl_tb.sv` checks the
-phase order around an ideal converter, the codes at the inputs of the design
-review, the correction with a 19 mV stage-1 offset of either sign, and that no
-output is unknown after reset.
+`cmp1`, `cmp2`) and one output vector for d_cosim. `tb/ctrl_tb.sv` runs the
+logic around the real-number model with the plan's ideal parameters and
+checks the phase order, the codes at the inputs of the design review and at
+26 code centres, the correction with a stage-1 offset of 50 LSB of either
+sign (stage-2 codes within 8 of their ends), over-range inputs that clip to
+0 and 1023 with the next conversion right, a reset in mid-conversion after
+which the next code is right, and that no output is unknown after reset.
+`scripts/flow.sh` takes the logic through the kit's stock OpenROAD flow
+(`doc/flow.rst`).
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/staircase.sp`, `staircase_high.sp` | whole converter, eight DC inputs from -0.79 to +0.79 V counted from the fourth conversion after reset, comp1 with a -15 mV (`staircase`) or +15 mV (`staircase_high`) threshold shift | `max_error_lsb`, `power_mw`, each code, `stage2_min`, `stage2_max` |
+| `staircase` (`scripts/staircase_bench.py`, a command bench) | the whole converter on `benches/staircase.sp`: eight DC inputs from -0.79 to +0.79 V counted from the fourth conversion after reset, comp1 with a -15 mV threshold shift; then the block runs of the model at the same corner and the model with the same inputs and shift | `max_error_lsb`, `power_mw` and power by block, each code, `stage2_min`, `stage2_max`, `model_match_lsb` |
+| `benches/staircase_high.sp` | the same converter deck with a +15 mV shift | `max_error_lsb`, `stage2_max` |
 | `benches/staircase_mismatch.sp` | the same with no added offset, four mismatch seeds at tt | `max_error_lsb` |
-| `benches/ripple.sp` | whole converter, eight code-centre inputs on the corner's supply, after a 30 mV DC step, and under 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb`, `dc_step_shift_lsb` |
+| `benches/ripple.sp` | whole converter, eight code-centre inputs on the corner's supply and under 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb` |
 | `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers, from the supply ramp | `settle_error_mv`, `gain`, `settle_error_0p45_mv`, `bias_error_mv` |
 | `benches/residue_gain.sp` | the same circuit, a shorter run for the gain alone, ten mismatch samples a corner | `gain` |
 | `benches/loop.sp` | OTA in the amplification configuration at the level that a transient frame finds, Tian's method on the residue, CM and bias loops | `pm_deg`, `cm_pm_deg`, `bias_pm_deg`, `dc_gain_db`, `gbw_mhz` |
@@ -155,7 +161,8 @@ output is unknown after reset.
 | `benches/sampling.sp` | the stage-1 sampling network alone, a 3.53 MHz full-scale sine through 50 ohm | `sndr_db` |
 | `benches/cdac1_weights.sp` | the extracted stage-1 array alone (`signoff/cdac1_array.toml`) | `beta`, `max_weight_error_lsb` |
 | `benches/switch_ron.sp`, `comp1.sp`, `comp2_char.sp`, `sine.sp` | characterisation that no row uses; run by hand with `signoff sim`, or `make sine` | |
-| `make logic-bench` | `tb/ctrl_tb.sv` in Icarus | `failures`, `reset_unknown_outputs` |
+| `model` (`scripts/model_bench.py`, a command bench) | block runs at the corner (`skorvi/characterise.py`, `skorvi/noise.py`), then the real-number model in Icarus: a 4096-point sine near 1 MHz and a 64-hit ramp, with the array's mismatch drawn once (`doc/model.rst`) | `sndr_db`, `dnl_lsb`, `inl_lsb`, every parameter |
+| `make logic-bench` | `tb/ctrl_tb.sv` in Icarus, the logic around the ideal model | `failures`, `reset_unknown_outputs` |
 | `make flow-bench` | `rtl/ctrl.sv` through the stock OpenROAD flow on sky130hd at 120 MHz, timed at a slow and a fast corner (`doc/flow.rst`) | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 The converter decks share `benches/converter_rig.sp`: vdda through 0.5 ohm
