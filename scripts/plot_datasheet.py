@@ -119,33 +119,26 @@ def plot_all(corners, out, work):
     image = model.compile_bench(work)
     drawn = {name: model.with_mismatch(params, MISMATCH_SEED) for name, params in corners.items()}
 
-    print("SNDR against input frequency", flush=True)
-    figure, axes = plt.subplots()
-    for name, params in drawn.items():
-        values = [sine_sndr(image, params, work, f"f_{name}_{index}", frequency, -0.5,
-                            SWEEP_POINTS)[2] for index, frequency in enumerate(FREQUENCIES_HZ)]
-        axes.plot([frequency / 1e6 for frequency in FREQUENCIES_HZ], values, "o-", label=name)
-    axes.set_xlabel("input frequency (MHz), -0.5 dBFS")
-    axes.set_ylabel("SNDR (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "sndr_frequency.png")
-    plt.close(figure)
-
-    print("SNDR against amplitude", flush=True)
-    figure, axes = plt.subplots()
-    for name, params in drawn.items():
-        values = [sine_sndr(image, params, work, f"a_{name}_{index}", 1.0e6, level,
-                            SWEEP_POINTS)[2] for index, level in enumerate(AMPLITUDES_DBFS)]
-        axes.plot(AMPLITUDES_DBFS, values, "o-", label=name)
-    axes.set_xlabel("input amplitude (dBFS), 1 MHz")
-    axes.set_ylabel("SNDR (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "sndr_amplitude.png")
-    plt.close(figure)
+    sweeps = [("SNDR against input frequency", "sndr_frequency.png",
+               "input frequency (MHz), -0.5 dBFS", [frequency / 1e6 for frequency in FREQUENCIES_HZ],
+               [(frequency, -0.5) for frequency in FREQUENCIES_HZ]),
+              ("SNDR against amplitude", "sndr_amplitude.png", "input amplitude (dBFS), 1 MHz",
+               AMPLITUDES_DBFS, [(1.0e6, level) for level in AMPLITUDES_DBFS])]
+    for title, file_name, label, axis, points in sweeps:
+        print(title, flush=True)
+        figure, axes = plt.subplots()
+        for name, params in drawn.items():
+            values = [sine_sndr(image, params, work, f"{file_name[:-4]}_{name}_{index}", frequency,
+                                level, SWEEP_POINTS)[2]
+                      for index, (frequency, level) in enumerate(points)]
+            axes.plot(axis, values, "o-", label=name)
+        axes.set_xlabel(label)
+        axes.set_ylabel("SNDR (dB)")
+        axes.grid(True, alpha=0.3)
+        axes.legend()
+        figure.tight_layout()
+        figure.savefig(out / file_name)
+        plt.close(figure)
 
     first = next(iter(drawn))
     print(f"spectrum at {first}", flush=True)
