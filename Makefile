@@ -80,6 +80,11 @@ crossed: all
 	signoff sim signoff/skorvi.toml $(CROSSED_VDDD) $(CROSSED_VDD) --corner ff_hot --at temp=-40 --samples 0 -j $(JOBS) --out $(CROSSED)/ff_cold
 	signoff sim sweeps/crossed.toml $(CROSSED_VDDD) $(CROSSED_VDD) --corner ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out $(CROSSED)/rc
 
+# Datasheet curves from the last make signoff, written to doc/datasheet/
+.PHONY: datasheet
+datasheet: rtl
+	$(PYTHON) scripts/plot_datasheet.py --run $(BUILD)/signoff/skorvi
+
 clean:
 	rm -rf $(BUILD)
 

@@ -180,7 +180,8 @@ def plot_all(corners, out, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/skorvi",
-                        help="the sign-off run folder whose model bench wrote params.txt")
+                        help="the sign-off run folder: spec/model/CORNER/params.txt and "
+                             "spec/staircase/tt/command.log")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_hot")
     parser.add_argument("--out", default="doc/datasheet")
     parser.add_argument("--work", default="build/datasheet")
@@ -188,15 +189,13 @@ def main(argv=None):
     try:
         corners = {}
         for name in args.corners.split(","):
-            found = sorted(Path(args.run).glob(f"**/model/{name}/params.txt"))
-            if not found:
-                raise MeasureError(f"no params.txt of the model bench at {name} under {args.run}")
-            corners[name] = read_parameters(found[0])
-            print(f"{name}: {found[0]}", flush=True)
-        logs = sorted(Path(args.run).glob("**/staircase/tt/command.log"))
-        if not logs:
-            raise MeasureError(f"no staircase log at tt under {args.run}")
-        parts, total = block_power(logs[0].read_text())
+            found = Path(args.run) / "spec" / "model" / name / "params.txt"
+            corners[name] = read_parameters(found)
+            print(f"{name}: {found}", flush=True)
+        log = Path(args.run) / "spec" / "staircase" / "tt" / "command.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} does not exist")
+        parts, total = block_power(log.read_text())
         Path(args.out).mkdir(parents=True, exist_ok=True)
         print("power by block", flush=True)
         plot_power(parts, total, Path(args.out))
