@@ -10,11 +10,6 @@
 * The bench puts any ripple between vdd_return and ground.
 vsupply vdd_src vdd_return pwl(0 0 {tramp} {vdd})
 rsupply vdd_src vdda 0.5
-* The IP's supply pins meet at vdda; a 0 V source on each reads its current.
-vi_s1 vdda vdda_s1 0
-vi_ota vdda vdda_ota 0
-vi_cmp vdda vdda_cmp 0
-vi_s2 vdda vdda_s2 0
 vrefsrc vref_src 0 pwl(0 0 {tramp} 0.8)
 rref vref_src vref 10
 iibias 0 ibias pwl(0 0 {tramp} 10u)
@@ -57,7 +52,7 @@ afromlogic [dtrk1 db15 db14 db13 db12 db11 db10 ddmy damp drst dclk1
 xdut vinp vinn vref ibias
 + trk1 b15 b14 b13 b12 b11 b10 dmy amp rst clk1
 + trk2 b26 b25 b24 b23 b22 b21 b20 clk2
-+ cmp1 cmp1_b cmp2 cmp2_b vdda_s1 vdda_ota vdda_cmp vdda_s2 0 skorvi_analog
++ cmp1 cmp1_b cmp2 cmp2_b vdda 0 skorvi_analog
 
 * Code readout
 acode [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid]

@@ -71,20 +71,7 @@ voffset offset_level 0 dc {comp1_offset}
 .meas tran vref_level avg v(vref) from={tr+63*T} to={tr+159*T}
 .meas tran power_mw param='-1e3*(vdd*isupply + vref_level*iref)'
 
-* Power by block, at the supply pins
-.meas tran i_s1 avg i(vi_s1) from={tr+63*T} to={tr+159*T}
-.meas tran i_ota avg i(vi_ota) from={tr+63*T} to={tr+159*T}
-.meas tran i_cmp avg i(vi_cmp) from={tr+63*T} to={tr+159*T}
-.meas tran i_s2 avg i(vi_s2) from={tr+63*T} to={tr+159*T}
-.meas tran power_stage1_mw param='1e3*vdd*i_s1'
-.meas tran power_ota_mw param='1e3*vdd*i_ota'
-.meas tran power_comparators_mw param='1e3*vdd*i_cmp'
-.meas tran power_stage2_mw param='1e3*vdd*i_s2'
-.meas tran power_reference_mw param='-1e3*vref_level*iref'
-
-
 .save v(vdiff) v(codeval) v(valid_a) v(stage1val) v(vref) i(vsupply) i(vrefsrc)
-+ i(vi_s1) i(vi_ota) i(vi_cmp) i(vi_s2)
 
 * Batch mode runs the .tran above once the control lines are done.
 .control

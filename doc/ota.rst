@@ -37,7 +37,7 @@ Its loop is the only feedback loop of the bias network. The loop bench
 breaks it at ``rfbl``, a 0.3 ohm ``res_generic_m1`` link between the
 resistor and the amplifier's input, and the residue bench shows that it
 starts from the zero-supply ramp (see the results). Mirrors of that current feed
-the ``vcm_in`` string (21 uA) and the PMOS cascode bias (10 uA). Every
+the ``vcm_in`` string (21 uA) and the PMOS cascode bias (2.5 uA). Every
 resistor drop in the signal path's bias is therefore a resistor ratio times
 ``vref`` and does not follow the resistor corner (plus or minus 15 %).
 
@@ -52,17 +52,10 @@ level follows Vgs of the pair at every corner, and the input-pair and cascode
 drains follow it. ``vcm_in`` has 1 pF of decoupling; its generator impedance
 is about 30 kohm.
 
-**PMOS cascode bias.** A cascode replica (two cascode fingers at 10 uA, the
-cascode's density) hangs 0.28 V below ``vdda`` through a 28 kohm resistor
-carrying twice the reference current, so the loads get the same drain room
-at every corner and any extra supply goes to the cascodes. ``vcp`` is
-decoupled to ``vdda`` and starts at the supply; the 10 uA sink brings it
-down over its 1 pF and the cascode gates within the start-up. The sink and
-its copy (``xmnc``, ``xmnq``) are W 4, L 2. At 2.5 uA on W 1, L 0.5 mirrors
-their mismatch set ``vcp``'s slew and final level (two samples at ss_hot
-differed by 60 % in that current), and in slow samples the loads were still
-out of saturation when the residue was judged (see the note on the CMFB
-under mismatch).
+**PMOS cascode bias.** A cascode replica (half a finger at 2.5 uA) hangs
+0.28 V below ``vdda`` through a resistor carrying the reference current, so
+the loads get the same drain room at every corner and any extra supply goes
+to the cascodes.
 
 **CMFB.** Two 15 fF sense caps join the outputs at ``cmc``, which drives the
 eight controlled tail units. Two 45 fF refresh caps sit between ``vref`` and
@@ -387,78 +380,6 @@ feedback factor is therefore about 0.11. At +/-0.5 V output the static loop
 gain, open-loop gain times the feedback factor at 10 Hz, is 113 at ff_hot, 126
 at ss_hot, 206 at tt and 303 at ss_cold. The residue bench measures the
 closed-loop gain itself.
-
-The first table of this section predates the 10 uA PMOS cascode bias, whose
-two branches (``xmpq`` into ``xmnq``, the replica into ``xmnc``) draw 15 uA
-more from ``vdda`` than at 2.5 uA: the staircase's ``power_mw`` at tt went from 0.502
-to 0.530 mW (0.465 mW at ss_hot). After that change, ``signoff sim
-signoff/skorvi.toml BENCH --corner C`` (schematic OTA, extracted array; psrr
-and residue_gain with ``--samples``) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-   * - loop, ``pm_deg``
-     - 87.8 deg
-     - 89.8 deg
-     - 92.3 deg
-     - 87.5 deg
-   * - loop, ``cm_pm_deg``
-     - 83.8 deg
-     - 84.6 deg
-     - 77.1 deg
-     - 83.8 deg
-   * - loop, ``bias_pm_deg``
-     - 63.1 deg
-     - 65.9 deg
-     - 69.8 deg
-     - 59.1 deg
-   * - loop, ``dc_gain_db``
-     - 69.3 dB
-     - 63.9 dB
-     - 72.4 dB
-     - 61.5 dB
-   * - residue, ``settle_error_mv``
-     - 0.011 mV
-     - 0.54 mV
-     - 0.070 mV
-     - 0.11 mV
-   * - residue, ``gain``
-     - 7.982
-     - 7.977
-     - 7.990
-     - 7.952
-   * - residue, ``bias_error_mv``
-     - 1.45 mV
-     - 1.20 mV
-     - 1.43 mV
-     - 1.58 mV
-   * - psrr, ``psrr_db``, worst of 4 samples
-     - 78.4 dB
-     - 75.1 dB
-     -
-     - 65.6 dB
-   * - residue_gain, ``gain``, worst of 10 samples
-     - 7.978
-     - 7.978
-     - 7.986
-     - 7.954
-
-The reference amplifier's margin falls by 1.4 to 1.6 degrees at every
-corner, most likely because ``xmpq``, now four times as wide, loads its
-output more; ff_hot keeps 4 degrees over the 55-degree bar.
-
-At zero input common-mode shift the loop bench's ``margins`` lines now give
-the PMOS loads 0.142, 0.103, 0.145 and 0.139 V at tt, ss_hot, ss_cold and
-ff_hot. The Levels and Headroom tables above predate the rig's present
-summing-node level: the circuit before this change, rerun at ff_hot, gives
-the same levels as after it (summing nodes 0.712 V, input pair 0.051 V, and
-9 mV with the input common mode 50 mV high, where the gain is 53.7 dB).
 
 Benches
 -------

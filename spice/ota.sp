@@ -24,11 +24,11 @@ xrz ccz vfb vssa sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm in series: moves t
 rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the bias-loop bench's break point
 
 * pmos cascode bias: cascode replica a fixed drop below vdda
-xmpq vbq oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ two xmpv: 10 uA brings vcp down from vdda within the start-up
-xmnq vbq vbq vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 4 L 2: a quarter of a 1x0.5 copy's threshold mismatch, less of it in the current
-xrcp vdda ycr vssa sky130_fd_pr__res_high_po_0p35 l=27.5  $ 10 uA x 28 kohm = 0.28 V of load drain room, ratio-set
-xmcr vcp vcp ycr vdda sky130_fd_pr__pfet_01v8_lvt w=17.5 l=1 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16  $ two cascode fingers at 10 uA: the cascode's density
-xmnc vcp vbq vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xmnq: a 1x0.5 sink here left vcp unsettled in slow mismatch samples
+xmpq vbq oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ half of xmpv: 2.5 uA
+xmnq vbq vbq vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos copy of the 2.5 uA
+xrcp vdda ycr vssa sky130_fd_pr__res_high_po_0p35 l=110  $ 2.5 uA x 112 kohm = 0.28 V of load drain room, ratio-set
+xmcr vcp vcp ycr vdda sky130_fd_pr__pfet_01v8_lvt w=4.375 l=1 ad=1.269 as=1.269 pd=9.33 ps=9.33  $ half a cascode finger at 2.5 uA: the cascode's density
+xmnc vcp vbq vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA sink
 
 * vcm_in and nmos cascode bias: input-device replica on a resistor string
 xmpr vcm_in oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four xmpv: 20 uA keeps vcm_in settling within a microsecond

@@ -122,8 +122,18 @@ drop at 0.28 V. Its two branches draw 15 uA more from vdda: the staircase's
 
 Fix
 ---
-Attempt 1 is the fix; ``doc/ota.rst`` describes the new bias. With it the
-row also holds at tt (7.978 to 7.991, sigma 0.0041) and ff_hot (7.954 to
+Not kept. Attempt 1 met this row, but in the whole sign-off run of
+``.ci/run`` on a clean clone with it in place, ``staircase_high``'s highest
+stage-2 code at ss_hot fell from 83 to 80, below the ``redundancy_high``
+row's 81, which it had met before; a rerun of that deck alone at ss_hot with
+the attempt and without the split supply pins gave 80 again (``signoff sim
+signoff/skorvi.toml staircase_high --corner ss_hot``). The same run read
+``sampling_sndr`` 71.3 and 71.2 dB at ss_hot and ss_cold (73.2 and 75.1
+before). The bias is therefore back to its 2.5 uA branch, the row stays in
+``signoff/pending``, and a next attempt must speed ``vcp`` up without moving
+the stage-2 codes, or find why the faster bias moves them.
+
+For the record, with attempt 1 the row also held at tt (7.978 to 7.991, sigma 0.0041) and ff_hot (7.954 to
 7.970, sigma 0.0047), 10 samples each (worst 7.92 and 7.94 before). The
 same 25 mV shift of the new ``xmnc`` (W 4, L 2, about 20 of its sigmas)
 costs 0.02 of gain, where it cost 0.33 before.
@@ -136,4 +146,4 @@ reference-loop margins of 63.1 and 65.9 degrees (64.7 and 67.3 before; 59.1
 at ff_hot, 60.7 before) and DC gains of 69.3 and 63.9 dB; psrr with 4
 samples gives 78.4 and 75.1 dB; the staircase gives 0.57 LSB at both, with
 the same codes at tt as before, and 0.28 LSB at ff_hot, where its lowest
-stage-2 code is 41 (38 in the last whole run; at most 47). ``doc/ota.rst`` lists all four corners.
+stage-2 code is 41 (38 in the last whole run; at most 47). 
