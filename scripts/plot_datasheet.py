@@ -2,8 +2,8 @@
 """Datasheet curves from the model and a sign-off run.
 
 Reads the model parameters that the model bench wrote at each corner of a
-sign-off run (params.txt in its run folders), runs the model for the
-curves, and writes small PNGs to doc/datasheet/.
+sign-off run (params.txt in its run folders) and the power by block group,
+runs the model for the curves, and writes small PNGs to doc/datasheet/.
 """
 
 import argparse
@@ -180,8 +180,9 @@ def plot_all(corners, out, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/skorvi",
-                        help="the sign-off run folder: spec/model/CORNER/params.txt and "
-                             "spec/staircase/tt/command.log")
+                        help="the sign-off run folder, whose spec/model/CORNER/params.txt it reads")
+    parser.add_argument("--power", default="doc/datasheet/power_tt.txt",
+                        help="power figures by block group, as a staircase log prints them")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_hot")
     parser.add_argument("--out", default="doc/datasheet")
     parser.add_argument("--work", default="build/datasheet")
@@ -192,7 +193,7 @@ def main(argv=None):
             found = Path(args.run) / "spec" / "model" / name / "params.txt"
             corners[name] = read_parameters(found)
             print(f"{name}: {found}", flush=True)
-        log = Path(args.run) / "spec" / "staircase" / "tt" / "command.log"
+        log = Path(args.power)
         if not log.is_file():
             raise MeasureError(f"{log} does not exist")
         parts, total = block_power(log.read_text())

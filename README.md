@@ -40,11 +40,20 @@ with three bits of redundancy:
 The stage-1 array is drawn (`scripts/draw_cdac1_array.py`) and clean in
 KLayout's and Magic's DRC and in LVS; every converter and residue bench
 simulates its extracted netlist, and the other blocks from their schematics.
-Every figure below is from the whole sign-off run of the last `.ci/run` on a
-clean clone (two runs of the same circuits gave the same figures). The staircase decks give
-comp1 a 15 mV threshold shift, negative in `staircase` and positive in
-`staircase_high`, at every corner. Rows marked (project) are the project's
-own; the rest are the specification's.
+The model rows come from the real-number model with parameters from block
+runs at each corner (`doc/model.rst`). Rows marked (project) are the
+project's own; the rest are the specification's. `doc/datasheet.rst` gives
+the same table with each figure's source and run, and the curves.
+
+Which run made each figure: the circuits have not changed since the last
+whole `.ci/run` that finished (on a clean clone, in the previous round of
+work), so the converter, residue, loop, supply, comparator and sampling rows
+below are that run's. The model, logic and flow rows are new and come from
+`signoff sim signoff/skorvi.toml staircase model --corner CORNER` and
+`signoff sim signoff/skorvi.toml flow logic --corner tt` on the present
+circuits; a whole `.ci/run` with them was stopped before its end (see
+below). The staircase decks give comp1 a 15 mV threshold shift, negative in
+`staircase` and positive in `staircase_high`, at every corner.
 
 | Row | Bench figure | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -52,6 +61,10 @@ own; the rest are the specification's.
 | `staircase_offset_high` (project) | `staircase_high.max_error_lsb` | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | 0.28 |
 | `staircase_mismatch` (project) | `staircase_mismatch.max_error_lsb`, worst of 4 seeds | at most 1.5 LSB | 0.71 | | | |
 | `power` | `staircase.power_mw` | at most 0.8 mW | 0.502 | | | |
+| `model_agreement` | `staircase.model_match_lsb` | at most 1 LSB | 0 | 1 | 1 | 1 |
+| `model_sndr` (stretch) | `model.sndr_db`, 1 MHz, -0.5 dBFS | at least 59 dB | (60.8) | 60.9 | 61.1 | (60.6) |
+| `model_dnl` (stretch) | `model.dnl_lsb` | none | 0.172 | 0.188 | 0.188 | 0.219 |
+| `model_dnl_bound` (project) | `model.dnl_lsb` | at most 0.5 LSB | 0.172 | 0.188 | 0.188 | 0.219 |
 | `settling` | `residue.settle_error_mv` | at most 1.0 mV | 0.026 | 0.823 | 0.098 | 0.045 |
 | `residue_gain` | `residue.gain` | 7.88 to 8.12 | 7.979 | 7.972 | 7.989 | 7.951 |
 | `residue_gain_mismatch` (project) | `residue_gain.gain`, worst of 10 samples | 7.88 to 8.12 | 7.924 | **7.659** | **7.760** | 7.937 |
@@ -61,7 +74,6 @@ own; the rest are the specification's.
 | `ota_dc_gain` (project) | `loop.dc_gain_db` | at least 60 dB | 69.5 | 63.7 | 72.6 | 61.5 |
 | `bias_start` (project) | `residue.bias_error_mv` | at most 8 mV | 1.32 | 1.36 | 1.67 | 1.61 |
 | `ripple` | `ripple.code_shift_lsb` | at most 1 LSB | 0 | 0 | 0 | 0 |
-| (no row) | `ripple.dc_step_shift_lsb`, 30 mV DC step alone | | 0 | 0 | 0 | 1 |
 | `psrr` | `psrr.psrr_db`, worst of 20 samples | at least 40 dB | 77.5 | 73.7 | 80.1 | 65.4 |
 | `redundancy_low` (project) | `staircase.stage2_min` | at most 47 | 45 | 45 | 45 | 38 |
 | `redundancy_high` (project) | `staircase_high.stage2_max` | at least 81 | 83 | 83 | 87 | 86 |
@@ -69,9 +81,13 @@ own; the rest are the specification's.
 | `comp1_offset` (project) | `comp1_offset.offset_abs_mv`, worst of 20 samples | at most 15 mV | 6.55 | 6.85 | 6.15 | 6.75 |
 | `sampling_sndr` (project) | `sampling.sndr_db` | at least 68 dB | 80.4 | 73.2 | 75.1 | 78.0 |
 | `logic_bench`, `logic_reset` | `logic.failures`, `logic.reset_unknown_outputs` | 0 | 0, 0 | | | |
+| `flow_violations` | `flow.violations` | 0 | 0 | | | |
+| `flow_setup_slack`, `flow_hold_slack` | `flow.setup_slack_ns` (slow), `flow.hold_slack_ns` (fast) | at least 0 ns | 0.106, 0.185 | | | |
 
-The stage-1 array alone (`signoff/cdac1_array.toml`, extracted, corners tt,
-ss_cold and ff_hot):
+Figures in parentheses are printed at corners where the row does not apply.
+The model's other figures at tt / ss_hot / ss_cold / ff_hot: INL 0.186 /
+0.222 / 0.185 / 0.209 LSB, no missing code. The stage-1 array alone
+(`signoff/cdac1_array.toml`, extracted, corners tt, ss_cold and ff_hot):
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -79,15 +95,18 @@ ss_cold and ff_hot):
 | `weight_error` | `cdac1_weights.max_weight_error_lsb` | at most 0.25 LSB | 0.041 | 0.033 | 0.053 |
 
 Codes of the staircase at tt, from -0.79 to +0.79 V: 5, 158, 318, 466, 555,
-702, 862, 1016. Codes are valid from the fourth conversion after the
-supplies are up. Figures in bold miss their limit and are listed, with their
-cause, in `signoff/pending`, which CI prints. So are the rows and parts not
-built yet: the real-number model and its agreement with the transistors, the
-logic's OpenROAD flow, the model's planted fault, the logic's planted fault
-and the datasheet. The planted circuit fault (`tests/faults/ota_cascode_tap_swapped.patch`,
-which must fail `residue_gain` at every corner) and the planted layout fault
-(`tests/faults/cdac1_b5_on_flip_track.patch`, which must fail LVS) were
-both caught.
+702, 862, 1016, and the model gives the same eight. Codes are valid from the
+fourth conversion after the supplies are up. Figures in bold miss their
+limit and are listed, with their cause, in `signoff/pending`, which CI
+prints; so is the one part not yet finished. The planted faults: a circuit
+slip in the OTA (`tests/faults/ota_cascode_tap_swapped.patch`, fails
+`residue_gain`), one in the stage-2 DAC that moves the model's DNL
+(`tests/faults/cdac2_extra_cap_square_missing.patch`, fails
+`model_dnl_bound`), one in the layout (`tests/faults/cdac1_b5_on_flip_track.patch`,
+fails LVS) and one in the logic (`tests/faults/ctrl_correction_off_by_8.patch`,
+fails `logic_bench`). Each was checked by hand at one or two corners (model
+fault: DNL 0.83 LSB at ss_hot; OTA fault: gain 4.7 at tt and 5.9 at ss_cold);
+the whole run that judges them at every corner was the one stopped.
 
 ## Use
 
@@ -180,19 +199,25 @@ ss and ff transistors with the opposite resistor and capacitor corners
 ## Run time
 
 Each deck must stay below 15 minutes of CPU on one ngspice thread. The
-minutes below are from the last whole `.ci/run` on a clean clone, as
-`scripts/deck_times.py` prints them at the end of `make signoff`: the time
-from each run's command line to the last line of its log. Each run has one
-thread and the runs never outnumber the cores, but the machine's eight cores
-are hyper-threads, so these are wall minutes of a fully loaded machine. The
-whole `.ci/run` took 35.7 minutes.
+minutes below are wall minutes from `scripts/deck_times.py` (from each run's
+command line to the last line of its log), one ngspice thread a run, on this
+machine's eight hyper-threads fully loaded. The converter, residue, loop,
+supply, comparator and sampling decks are from the last whole `.ci/run` that
+finished (35.7 minutes in all), except ripple, which has since lost its DC-step
+frames (8.8 minutes at ss_hot alone). The model, staircase-model, flow and
+logic times are from the later whole run that was stopped; that run also
+had split supply pins that made every converter deck about three times slower
+(note on the split supply pins), since removed, so its converter times are not
+given.
 
 | Deck | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 6.0 | 5.9 | 6.2 | 6.3 |
+| staircase (deck) | 6.0 | 5.9 | 6.2 | 6.3 |
+| staircase, the model's block runs and model after the deck | about 2.5 | | | |
 | staircase_high | 5.2 | 4.9 | 5.1 | 5.2 |
 | staircase_mismatch, slowest of 4 | 5.1 | | | |
-| ripple | 12.7 | 12.6 | 13.3 | 13.3 |
+| ripple | about 9 | 8.8 | about 9 | about 9 |
+| model | 6.6 | 6.4 | 6.9 | 7.1 |
 | residue | 1.7 | 1.7 | 1.7 | 1.7 |
 | residue_gain, slowest of 10 | 1.2 | 1.2 | 1.4 | 1.3 |
 | loop | 3.7 | 4.3 | 3.9 | 3.2 |
@@ -200,11 +225,14 @@ whole `.ci/run` took 35.7 minutes.
 | comp2 | 0.9 | 0.9 | 0.9 | 0.9 |
 | comp1_offset, slowest of 20 | 0.1 | 0.1 | 0.1 | 0.2 |
 | sampling | 0.8 | 0.7 | 0.8 | 0.8 |
+| flow (`make flow-bench`, runs once) | 8.5 | | | |
 | logic (`make logic-bench`, runs once) | 0.0 | | | |
 
-All runs add up to 269 minutes: psrr 67, ripple 52, residue_gain 47, the
-three staircase decks 65, loop 15 and the rest 23. Halved, that is about
-134 minutes on two cores if each run were as slow as here. Alone on the
-machine, a psrr sample took 50 s (1.1 to 1.7 minutes here) and the loop
-bench at ss_cold 3.1 minutes (3.9 here), so a two-core machine should need
-about 105 to 115 minutes: inside the 120-minute bound, with little to spare.
+The planted faults rerun their rows at every corner: the model fault the
+whole model bench (about 27 minutes in all), the OTA fault the residue bench
+(7), the logic fault the logic bench. All runs add up to about 325 minutes
+here. Alone on the machine a psrr sample took 50 s (1.1 to 1.7 minutes here)
+and the loop bench at ss_cold 3.1 minutes (3.9 here); at that ratio a
+two-core machine should need about 115 to 120 minutes, at the 120-minute
+bound. The largest items are psrr (80 runs), the model bench with its fault
+(8 runs), residue_gain (40 runs) and the converter decks.
