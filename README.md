@@ -104,9 +104,11 @@ slip in the OTA (`tests/faults/ota_cascode_tap_swapped.patch`, fails
 (`tests/faults/cdac2_extra_cap_square_missing.patch`, fails
 `model_dnl_bound`), one in the layout (`tests/faults/cdac1_b5_on_flip_track.patch`,
 fails LVS) and one in the logic (`tests/faults/ctrl_correction_off_by_8.patch`,
-fails `logic_bench`). Each was checked by hand at one or two corners (model
-fault: DNL 0.83 LSB at ss_hot; OTA fault: gain 4.7 at tt and 5.9 at ss_cold);
-the whole run that judges them at every corner was the one stopped.
+fails `logic_bench`). The OTA and layout faults were caught at every corner
+in the last whole run that finished. The two new ones were checked by hand:
+the model fault read a DNL of 0.83 LSB at ss_hot (`signoff sim ... model
+--corner ss_hot` on a patched copy), and the logic fault made the logic bench
+report failures; no whole run has judged them at every corner yet.
 
 ## Use
 
