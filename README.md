@@ -34,8 +34,12 @@ with three bits of redundancy:
 | Stage-2 DAC | `spice/cdac2.sp` | `doc/cdac2.rst` |
 | Top level (connects the blocks only) | `spice/skorvi_analog.sp` | |
 | Conversion logic | `rtl/ctrl.sv`, `rtl/ctrl_cosim.sv` | |
+| Real-number model | `model/skorvi_model.sv`, `tb/model_tb.sv` | `doc/model.rst` |
+| Logic flow | `scripts/flow.sh`, `flow/` | `doc/flow.rst` |
 
 ## Results
+
+Start with the datasheet, `doc/datasheet.rst`.
 
 The stage-1 array is drawn (`scripts/draw_cdac1_array.py`) and clean in
 KLayout's and Magic's DRC and in LVS; every converter and residue bench
