@@ -133,7 +133,8 @@ in Icarus; **logic layout** the logic after the stock flow. The runs:
 - **A**: the last whole ``.ci/run`` that finished, on a clean clone in the
   previous round of work. The circuits have not changed since; the ripple
   deck has since lost its DC-step frames, and its row read 0 LSB again at
-  ss_hot alone (``signoff sim signoff/skorvi.toml ripple --corner ss_hot``).
+  tt, ss_hot and ss_cold (``signoff sim signoff/skorvi.toml ripple --corner
+  CORNER``); ff_hot was not rerun.
 - **B**: ``signoff sim signoff/skorvi.toml staircase model --corner CORNER``
   on the present circuits, one corner a call.
 - **C**: ``signoff sim signoff/skorvi.toml flow logic --corner tt``.

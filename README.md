@@ -210,7 +210,8 @@ command line to the last line of its log), one ngspice thread a run, on this
 machine's eight hyper-threads fully loaded. The converter, residue, loop,
 supply, comparator and sampling decks are from the last whole `.ci/run` that
 finished (35.7 minutes in all), except ripple, which has since lost its DC-step
-frames (8.8 minutes at ss_hot alone). The model, staircase-model, flow and
+frames (8.8 to 10.2 minutes at tt, ss_hot and ss_cold in later single runs,
+two or three at once). The model, staircase-model, flow and
 logic times are from the later whole run that was stopped; that run also
 had split supply pins that made every converter deck about three times slower
 (note on the split supply pins), since removed, so its converter times are not
@@ -222,7 +223,7 @@ given.
 | staircase, the model's block runs and model after the deck | about 2.5 | | | |
 | staircase_high | 5.2 | 4.9 | 5.1 | 5.2 |
 | staircase_mismatch, slowest of 4 | 5.1 | | | |
-| ripple | about 9 | 8.8 | about 9 | about 9 |
+| ripple | 9.6 | 8.8 | 10.2 | not run |
 | model | 6.6 | 6.4 | 6.9 | 7.1 |
 | residue | 1.7 | 1.7 | 1.7 | 1.7 |
 | residue_gain, slowest of 10 | 1.2 | 1.2 | 1.4 | 1.3 |
