@@ -89,10 +89,8 @@ def run_deck(corner, name, body, title=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text(corner, body, title or name))
     print(f"{corner.name}: ngspice {deck.name}", flush=True)
-    # included files and d_cosim find the project through $ROOT
-    environ = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, env=environ)
+                            text=True)
     log.write_text(result.stdout + result.stderr)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
