@@ -28,46 +28,59 @@ where the tail fingers sit, so the tail copies it at the same drain voltage.
 A second unit under the same kind of cascode feeds a copy of two load fingers
 under two cascode fingers, which sets ``vbp``; the loads are nine such copies.
 There is no self-biased loop, so there is no start-up circuit: everything
-hangs from the bench current. The reference amplifier below closes a loop,
-but it is biased from ``vbn`` and has no zero-current state.
+hangs from the bench current. The reference amplifier and the ``vcm_in``
+buffer below close loops, but both are biased from ``vbn`` and have no
+zero-current state.
 
 **Reference current.** A small amplifier forces ``vref`` across a 160 kohm
 ``res_high_po`` resistor (5 uA; Miller-compensated, crossover 2 to 3 MHz).
-Its loop is the only feedback loop of the bias network. The loop bench
-breaks it at ``rfbl``, a 0.3 ohm ``res_generic_m1`` link between the
-resistor and the amplifier's input, and the residue bench shows that it
-starts from the zero-supply ramp (see the results). Mirrors of that current feed
-the ``vcm_in`` string (21 uA) and the PMOS cascode bias (2.5 uA). Every
-resistor drop in the signal path's bias is therefore a resistor ratio times
-``vref`` and does not follow the resistor corner (plus or minus 15 %).
+The loop bench breaks its loop at ``rfbl``, a 0.3 ohm ``res_generic_m1``
+link between the resistor and the amplifier's input. Mirrors of that current
+feed the ``vcm_in`` string (20 uA), the PMOS cascode bias (5 uA branches)
+and the NMOS cascode bias (5 uA). Every resistor drop in the signal path's
+bias is therefore a resistor ratio times ``vref`` and does not follow the
+resistor corner (plus or minus 15 %).
 
-**vcm_in and the NMOS cascode bias.** The string runs from ``vcm_in`` down to
-a replica of two input-pair fingers at the pair's current density, with a
-0.15 V resistor under it for tail room. The replica gate ``vgr`` is where the
-summing nodes should sit in amplification; ``vcm_in`` sits 0.40 V above it,
-the sampling shift (448/(512 + Cp/Cu) of the 0.5 V fall from the 0.9 V input
-common mode to the 0.4 V DAC common mode; 0.38 to 0.41 V in the loop bench).
-The tap ``vcn`` between them biases the NMOS cascodes. So the summing-node
-level follows Vgs of the pair at every corner, and the input-pair and cascode
-drains follow it. ``vcm_in`` has 1 pF of decoupling; its generator impedance
-is about 30 kohm.
+**vcm_in.** A string runs from its top ``vcmr`` down to a replica of two
+input-pair fingers at the pair's current density, with a 0.15 V resistor
+under it for tail room. The replica gate ``vgr`` is where the summing nodes
+should sit in amplification; ``vcmr`` sits 0.40 V above it, the sampling
+shift (448/(512 + Cp/Cu) of the 0.5 V fall from the 0.9 V input common mode
+to the 0.4 V DAC common mode). So the summing-node level follows Vgs of the
+pair at every corner, and the input-pair and cascode drains follow it. A
+five-transistor buffer (``nfet_01v8_lvt`` pair, lvt PMOS mirror, 80 uA)
+copies ``vcmr`` onto ``vcm_in``, which carries 1 pF. The stage-1 top plates
+(4.2 pF) hang on ``vcm_in`` while they track and in reset, and the buffer
+restores the charge that they bring back within the 25 ns of tracking; on
+the string alone (30 kohm) each conversion kept 70 % of the last one's error
+(note on the vcm_in creep). The buffer's loop is broken in the loop bench at
+``rvfl``, a 0.3 ohm link between its output and its inverting input.
 
-**PMOS cascode bias.** A cascode replica (half a finger at 2.5 uA) hangs
-0.28 V below ``vdda`` through a resistor carrying the reference current, so
-the loads get the same drain room at every corner and any extra supply goes
-to the cascodes.
+**Cascode biases.** The NMOS cascode gate ``vcn`` hangs 31 mV below
+``vcm_in`` on 6.2 kohm carrying 5 uA. It is not a tap of the string: the
+cascode gates (about 1 pF) take the OTA's reset and amplification edges, and
+on the string each kick reached ``vcm_in`` through the buffer. The PMOS
+cascode gate ``vcp`` is set by a replica chain: a 56 kohm resistor drops
+0.28 V below ``vdda`` at 5 uA, a cascode finger at the cascode's density sits
+under it (``vcpr``), and an ``nfet_01v8_lvt`` diode one Vgs above it drives
+the gate of an identical follower, whose source is ``vcp``. The loads get the
+same drain room at every corner and any extra supply goes to the cascodes.
+The follower moves the cascode gates and their 1 pF of decoupling (to vssa,
+so that it pulls them up from below after power-up) within a few tens of
+nanoseconds; the first build's 2.5 uA replica took about a microsecond (note
+on the wake-up).
 
 **CMFB.** Two 15 fF sense caps join the outputs at ``cmc``, which drives the
-eight controlled tail units. Two 45 fF refresh caps sit between ``vref`` and
-``vbn`` while ``rst`` is high and across the sense caps while ``rst`` is low,
-so a quarter of the stored error is left after each conversion. In
-amplification each output sees 60 fF to ``cmc``. The split is set by the
-start-up: the converter decks take their first code about 720 ns after the
-supply ramp starts (see the note on the staircase's first code at ss_cold).
-All its switches are lvt transmission
-gates (n 1/0.15, p 2/0.35, 14.5 kohm worst at ss_cold over 0.4 to 1.3 V). A
-0.3 ohm ``res_generic_m1`` link joins ``cmc`` to the tail gates ``cmg``; it is
-there so that the loop bench can break the CM loop.
+nine controlled tail units. Two 45 fF refresh caps sit between ``vref`` and
+``vbn`` while ``rst`` is high and across the sense caps while ``rst`` is low.
+In reset both outputs are also set to ``vref`` and ``cmc`` to ``vbn``, so the
+sense caps start every conversion at the refresh level too: the CM loop
+carries no error from one conversion into the next, and nothing that the
+supply ramp left on the caps survives the first reset. In amplification each
+output sees 60 fF to ``cmc``. All its switches are lvt transmission gates
+(n 1/0.15, p 2/0.35, 14.5 kohm worst at ss_cold over 0.4 to 1.3 V). A 0.3 ohm
+``res_generic_m1`` link joins ``cmc`` to the tail gates ``cmg``; it is there
+so that the loop bench can break the CM loop.
 
 **Reset.** While ``rst`` is high an lvt transmission gate (n 2/0.15, p 4/0.35,
 6.3 kohm worst at ss_cold over 0.4 to 1.3 V) shorts the outputs. ``rst`` sees
