@@ -3,8 +3,10 @@
 * Clock and frame
 * Rising clock edges fall at (n + 0.5) T. Reset is released in the low
 * phase before tr, so the rising edge at tr starts cycle 1 of frame 0, and
-* cycle n of frame k starts at tr + (16 k + n - 1) T.
-.param T=8.333333n tframe={16*T} tramp=100n tr={41.5*T}
+* cycle n of frame k starts at tr + (16 k + n - 1) T. tr is the first rising
+* edge after the supplies are up, so frame 3, the first valid conversion,
+* samples 517 ns after the ramp starts.
+.param T=8.333333n tframe={16*T} tramp=100n tr={12.5*T}
 
 * Supplies and references, ramped from zero
 * The bench puts any ripple between vdd_return and ground.

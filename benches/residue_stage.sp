@@ -17,7 +17,9 @@ rsigp sigp vinp 50
 rsign sign vinn 50
 
 * Phases, 100 ps edges, one frame a period
-vtrk1 trk1 0 pulse(0 {vddd} {tstart} 100p 100p 25n {tframe})
+* trk1 is high until the first frame's sampling edge, as the logic holds it
+* in reset, so the top plates sit on vcm_in while the supplies come up.
+vtrk1 trk1 0 pulse({vddd} 0 {tstart+25n} 100p 100p {tframe-25n-200p} {tframe})
 vdmy dmy 0 pulse(0 {vddd} {tstart+30n} 100p 100p {tamp+100n-30n} {tframe})
 vamp amp 0 pulse(0 {vddd} {tstart+tamp} 100p 100p 100n {tframe})
 vrst rst 0 pulse({vddd} 0 {tstart+tamp} 100p 100p 100n {tframe})

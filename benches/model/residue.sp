@@ -39,7 +39,10 @@ vinn vinn 0 pwl(0 {0.9-vd1/2} {tf+1n} {0.9-vd1/2} {tf+1.1n} {0.9-vd2/2}
 * Each frame starts in the conversion state with code 32 and the dummy step,
 * tracks from 2 ns to 27 ns, converts to code 32 with the dummy step at
 * 30 ns and amplifies from 35 ns to its end. The DC values hold
-* amplification for the operating points of the loop.
+* amplification for the operating points of the loop, and so does the
+* value at time zero for the frames' operating point: begun in reset, with
+* the OTA's reset switch on the CMFB node, the choke on that node would
+* keep the switch's operating-point current through the whole transient.
 vtrk1 trk1 0 dc 0 pulse(0 {vdd} 2n 0.1n 0.1n 24.9n {tf})
 vb15 b15 0 {vdd}
 vb14 b14 0 0
@@ -48,8 +51,8 @@ vb12 b12 0 0
 vb11 b11 0 0
 vb10 b10 0 0
 vdmy dmy 0 dc {vdd} pulse({vdd} 0 2n 0.1n 0.1n 27.9n {tf})
-vamp amp 0 dc {vdd} pulse(0 {vdd} 35n 0.1n 0.1n {tf-35.2n} {tf})
-vrst rst 0 dc 0 pulse({vdd} 0 35n 0.1n 0.1n {tf-35.2n} {tf})
+vamp amp 0 dc {vdd} pulse({vdd} 0 0 0.1n 0.1n 34.8n {tf})
+vrst rst 0 dc 0 pulse(0 {vdd} 0 0.1n 0.1n 34.8n {tf})
 vclk1 clk1 0 0
 vtrk2 trk2 0 {vdd}
 vb2 b2x 0 0
