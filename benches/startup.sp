@@ -5,8 +5,10 @@ Skorvi residue OTA start-up from a zero supply
 * ramp. Frame k's stage-1 sampling edge is ts0 + k tframe; frame 3 is the
 * first valid conversion. Each bias node is read in frame 3 and in the last
 * frame (13) at the same phase point: vcm_in just before stage 1 samples,
-* the others just before stage 2 samples, at the end of amplification. A
-* figure is the distance between the two readings. A node that moves by more
+* the others just before stage 2 samples, at the end of amplification. The
+* output common mode is read there too: it shows the CMFB's stored charge,
+* which the control node alone doesn't. A figure is the distance between the
+* two readings. A node that moves by more
 * than 0.5 mV between frames 12 and 13 has not settled within the run, and
 * then no figure is printed. The control lines repeat the timing.
 
@@ -101,7 +103,7 @@ xs2n voutn vcm_in trk2 trk2b vdda 0 startup_stage2
 
 .control
 set num_threads=1
-save vref vcm_in xota.vfb xota.vcp xota.cmg xota.vbp xota.vcn
+save vref vcm_in voutp voutn xota.vfb xota.vcp xota.cmg xota.vbp xota.vcn
 
 * Timing, as the .param line
 let T = 8.333333e-9
@@ -121,18 +123,20 @@ let n_vcm_in = v(vcm_in)
 let n_cmfb = v(xota.cmg)
 let n_vbp = v(xota.vbp)
 let n_vcn = v(xota.vcn)
+let n_vocm = (v(voutp) + v(voutn))/2
 let ph_vfb = 12.5*T - 0.1e-9
 let ph_vcp = 12.5*T - 0.1e-9
 let ph_vcm_in = -0.1e-9
 let ph_cmfb = 12.5*T - 0.1e-9
 let ph_vbp = 12.5*T - 0.1e-9
 let ph_vcn = 12.5*T - 0.1e-9
+let ph_vocm = 12.5*T - 0.1e-9
 
 * Readings in the first valid frame and the last two
 * A failed measure leaves its sentinel in place and counts as a failure.
 let bad = 0
 let worst = 0
-foreach n vfb vcp vcm_in cmfb vbp vcn
+foreach n vfb vcp vcm_in cmfb vbp vcn vocm
   let t_first = ts0 + first*tframe + ph_{$n}
   let t_prev = ts0 + prev*tframe + ph_{$n}
   let t_last = ts0 + last*tframe + ph_{$n}
@@ -163,7 +167,7 @@ end
 
 * Figures, only when every node settled
 if bad eq 0
-  foreach n vfb vcp vcm_in cmfb vbp vcn
+  foreach n vfb vcp vcm_in cmfb vbp vcn vocm
     let e = e_{$n}
     echo "{$n}_error_mv = $&e"
   end
