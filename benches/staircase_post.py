@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Staircase figures from a converter run's log."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,24 +14,33 @@ INPUTS = 8
 VALID_LEVEL_V = 0.5
 
 
-def staircase_figures(text, count=INPUTS):
+def staircase_figures(text, count=INPUTS, probes=0):
+    """Codes, endpoint-fit errors and stage-2 codes of the inputs, probes last.
+
+    Probes are extra inputs aimed at the stage-2 redundancy; they are judged
+    against the line through the staircase's end codes and don't set it.
+    """
     figures = read_figures(text)
-    inputs = indexed(figures, "vin", count)
-    codes = as_codes(indexed(figures, "code", count))
-    stage1 = as_codes(indexed(figures, "stage1", count), bits=6)
-    valids = indexed(figures, "valid", count)
+    total = count + probes
+    inputs = indexed(figures, "vin", total)
+    codes = as_codes(indexed(figures, "code", total))
+    stage1 = as_codes(indexed(figures, "stage1", total), bits=6)
+    valids = indexed(figures, "valid", total)
     for index, level in enumerate(valids):
         if level < VALID_LEVEL_V:
             raise MeasureError(f"code_{index} was read outside its valid strobe")
-    errors = endpoint_fit_errors(inputs, codes)
+    errors = endpoint_fit_errors(inputs[:count], codes[:count], inputs[count:], codes[count:])
     return codes, errors, stage2_codes(codes, stage1)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--probes", type=int, default=0, help="redundancy probes after the inputs")
+    parser.add_argument("log", nargs="?", help="the run's log; run.log in $SIGNOFF_DIR if omitted")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        text = bench_log(argv)
-        codes, errors, stage2 = staircase_figures(text)
+        text = bench_log([args.log] if args.log else [])
+        codes, errors, stage2 = staircase_figures(text, probes=args.probes)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 * Skorvi staircase, eight DC inputs across full scale
-* The deck that includes this sets comp1_offset, in volts.
+* The deck that includes this sets comp1_offset, in volts, and nprobe
+* redundancy probes p0 and p1 after the eight inputs (frames 11 and 12),
+* with their measures.
 
 .include $ROOT/spice/skorvi_analog.sp
 .include $ROOT/benches/converter_rig.sp
@@ -19,13 +21,15 @@ vdiff vdiff 0 pwl(0 {v0}
 + {tin+3*tframe} {v3} {tin+3*tframe+1n} {v4}
 + {tin+4*tframe} {v4} {tin+4*tframe+1n} {v5}
 + {tin+5*tframe} {v5} {tin+5*tframe+1n} {v6}
-+ {tin+6*tframe} {v6} {tin+6*tframe+1n} {v7})
++ {tin+6*tframe} {v6} {tin+6*tframe+1n} {v7}
++ {tin+7*tframe} {v7} {tin+7*tframe+1n} {p0}
++ {tin+8*tframe} {p0} {tin+8*tframe+1n} {p1})
 vquiet vdd_return 0 0
 
 * comp1 offset, read by the control lines
 voffset offset_level 0 dc {comp1_offset}
 
-.tran 1n {tr+183*T}
+.tran 1n {tr+183*T+nprobe*tframe}
 
 * Inputs at their sampling edges, 2.5 of each frame
 .meas tran vin_0 find v(vdiff) at={tr+1.5*T+3*tframe}

@@ -49,9 +49,12 @@ def as_codes(values, bits=10):
     return codes
 
 
-def endpoint_fit_errors(inputs, codes):
-    """Code errors in LSB against the line through the lowest and highest input."""
-    if len(inputs) != len(codes):
+def endpoint_fit_errors(inputs, codes, extra_inputs=(), extra_codes=()):
+    """Code errors in LSB against the line through the lowest and highest input.
+
+    Extra points are judged against the same line without setting it.
+    """
+    if len(inputs) != len(codes) or len(extra_inputs) != len(extra_codes):
         raise MeasureError("inputs and codes differ in number")
     if len(inputs) < 3:
         raise MeasureError("an endpoint fit needs at least three points")
@@ -61,8 +64,8 @@ def endpoint_fit_errors(inputs, codes):
     if span <= 0:
         raise MeasureError("the inputs do not span a range")
     slope = (codes[high] - codes[low]) / span
-    return [codes[index] - (codes[low] + slope * (inputs[index] - inputs[low]))
-            for index in range(len(inputs))]
+    return [code - (codes[low] + slope * (vin - inputs[low]))
+            for vin, code in zip(list(inputs) + list(extra_inputs), list(codes) + list(extra_codes))]
 
 
 def max_abs(values):

@@ -166,6 +166,44 @@ class StaircasePost(unittest.TestCase):
         with self.assertRaises(MeasureError):
             staircase_post.staircase_figures(staircase_log(STAIRCASE_INPUTS, codes, valid=0.0))
 
+    def test_probes_join_stage2_and_errors(self):
+        print("staircase post script, redundancy probes judged on the staircase's line")
+        inputs = STAIRCASE_INPUTS + [0.068, 0.0665]
+        codes = [ideal_code(vin) for vin in inputs]
+        stage1 = [ideal_stage1(vin) for vin in STAIRCASE_INPUTS] + [33, 33]
+        codes[9] += 3
+        text = staircase_log(inputs, codes, stage1=stage1)
+        found, errors, stage2 = staircase_post.staircase_figures(text, probes=2)
+        self.assertEqual(len(errors), 10)
+        self.assertEqual(stage2[8], codes[8] - 16 * 33 + 56)
+        self.assertEqual(max(stage2), stage2[9])
+        self.assertGreater(abs(errors[9]), 2.0)
+        self.assertLess(abs(errors[8]), 1.0)
+        eight, _, _ = staircase_post.staircase_figures(text)
+        self.assertEqual(eight, codes[:8])
+
+    def test_probes_leave_the_line_alone(self):
+        print("staircase post script, a probe far off the line does not move it")
+        inputs = STAIRCASE_INPUTS + [0.068, 0.0665]
+        codes = [ideal_code(vin) for vin in inputs]
+        codes[8] += 40
+        _, errors, _ = staircase_post.staircase_figures(staircase_log(inputs, codes), probes=2)
+        self.assertLess(max_abs(errors[:8]), 1.0)
+        self.assertGreater(errors[8], 39.0)
+
+    def test_missing_probe_fails(self):
+        print("staircase post script, a probe's code missing")
+        codes = [ideal_code(vin) for vin in STAIRCASE_INPUTS]
+        with self.assertRaises(MeasureError):
+            staircase_post.staircase_figures(staircase_log(STAIRCASE_INPUTS, codes), probes=2)
+        result = self.run_post_args(["--probes", "2", str(CASES / "staircase_ideal.log")])
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("stage2_max", result.stdout)
+
+    def run_post_args(self, args):
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "staircase_post.py")] + args,
+                              capture_output=True, text=True)
+
     def test_missing_log_fails(self):
         print("staircase post script, missing log")
         result = self.run_post(CASES / "no_such.log")
