@@ -47,9 +47,9 @@ Ports
    * - ``cmp1``, ``cmp1_b``, ``cmp2``, ``cmp2_b``
      - out
      - Comparator decisions, to ``ctrl``
-   * - ``vdda_s1``, ``vdda_ota``, ``vdda_cmp``, ``vdda_s2``
+   * - ``vdda``
      - supply
-     - 1.62 to 1.98 V: stage-1 switches and drivers, OTA and its bias, both comparators, stage-2 DAC and drivers
+     - 1.62 to 1.98 V, every block of the macro
    * - ``vssa``
      - ground
      -
@@ -102,7 +102,7 @@ Operating conditions
 
    * - Quantity
      - Range
-   * - Supply, all four supply pins
+   * - Supply, ``vdda``
      - 1.62 to 1.98 V
    * - Temperature
      - -40 to 105 C
