@@ -102,16 +102,27 @@ module skorvi_model (
   // Bottom-plate levels, p and n side
   // Bit high: p plate on vref, n plate on vssa. Dummy: p plate on vssa until
   // dmy, n plate on vref. The flip plates sit on vref until amplification.
+  // Written out bit by bit: Icarus runs a loop over the real arrays at about
+  // half this speed, and the ramp calls this seven times a conversion. The
+  // terms add in the loop's order, so the sums are the same to the last bit.
   function automatic real summing_difference(input logic [5:0] bits, input logic dummy);
-    real xp, xn;
-    xp = 0.0;
-    xn = 0.0;
-    for (int k = 0; k < 6; k++) begin
-      xp += s1p[k] * ((bits[5 - k] ? vref : 0.0) - (vs_cm + vs / 2.0));
-      xn += s1n[k] * ((bits[5 - k] ? 0.0 : vref) - (vs_cm - vs / 2.0));
-    end
-    xp += s1p[6] * ((dummy ? vref : 0.0) - (vs_cm + vs / 2.0));
-    xn += s1n[6] * (vref - (vs_cm - vs / 2.0));
+    real sp, sn, xp, xn;
+    sp = vs_cm + vs / 2.0;
+    sn = vs_cm - vs / 2.0;
+    xp = s1p[0] * ((bits[5] ? vref : 0.0) - sp);
+    xn = s1n[0] * ((bits[5] ? 0.0 : vref) - sn);
+    xp += s1p[1] * ((bits[4] ? vref : 0.0) - sp);
+    xn += s1n[1] * ((bits[4] ? 0.0 : vref) - sn);
+    xp += s1p[2] * ((bits[3] ? vref : 0.0) - sp);
+    xn += s1n[2] * ((bits[3] ? 0.0 : vref) - sn);
+    xp += s1p[3] * ((bits[2] ? vref : 0.0) - sp);
+    xn += s1n[3] * ((bits[2] ? 0.0 : vref) - sn);
+    xp += s1p[4] * ((bits[1] ? vref : 0.0) - sp);
+    xn += s1n[4] * ((bits[1] ? 0.0 : vref) - sn);
+    xp += s1p[5] * ((bits[0] ? vref : 0.0) - sp);
+    xn += s1n[5] * ((bits[0] ? 0.0 : vref) - sn);
+    xp += s1p[6] * ((dummy ? vref : 0.0) - sp);
+    xn += s1n[6] * (vref - sn);
     return xn - xp;
   endfunction
 
@@ -167,16 +178,25 @@ module skorvi_model (
   // Stage-2 top plates
   // Bit high: p plate on vref, n plate on vssa. Dummy: p on vssa, n on vref.
   // The extra capacitor sits on vref on both sides.
+  // Written out bit by bit, as summing_difference
   function automatic real top_difference(input logic [6:0] bits);
-    real tp, tn, vop, von;
+    real vop, von, tp, tn;
     vop = vocm + vo_s / 2.0;
     von = vocm - vo_s / 2.0;
-    tp = 0.0;
-    tn = 0.0;
-    for (int k = 0; k < 7; k++) begin
-      tp += s2p[k] * ((bits[6 - k] ? vref : 0.0) - vop);
-      tn += s2n[k] * ((bits[6 - k] ? 0.0 : vref) - von);
-    end
+    tp = s2p[0] * ((bits[6] ? vref : 0.0) - vop);
+    tn = s2n[0] * ((bits[6] ? 0.0 : vref) - von);
+    tp += s2p[1] * ((bits[5] ? vref : 0.0) - vop);
+    tn += s2n[1] * ((bits[5] ? 0.0 : vref) - von);
+    tp += s2p[2] * ((bits[4] ? vref : 0.0) - vop);
+    tn += s2n[2] * ((bits[4] ? 0.0 : vref) - von);
+    tp += s2p[3] * ((bits[3] ? vref : 0.0) - vop);
+    tn += s2n[3] * ((bits[3] ? 0.0 : vref) - von);
+    tp += s2p[4] * ((bits[2] ? vref : 0.0) - vop);
+    tn += s2n[4] * ((bits[2] ? 0.0 : vref) - von);
+    tp += s2p[5] * ((bits[1] ? vref : 0.0) - vop);
+    tn += s2n[5] * ((bits[1] ? 0.0 : vref) - von);
+    tp += s2p[6] * ((bits[0] ? vref : 0.0) - vop);
+    tn += s2n[6] * ((bits[0] ? 0.0 : vref) - von);
     tp += s2p[7] * (0.0 - vop) + s2p[8] * (vref - vop);
     tn += s2n[7] * (vref - von) + s2n[8] * (vref - von);
     return tn - tp;

@@ -129,6 +129,25 @@ class ModelRuns(unittest.TestCase):
                           "ideal", **{f"v{index}": level for index, level in enumerate(levels)})
         self.assertEqual([code for _, code in pairs], [3, 511, 1000])
 
+    def test_ideal_converter_every_code(self):
+        print("model: the ideal converter converts every inner code centre exactly")
+        codes = list(range(1, 1023))
+        levels = [(code + 0.5) * model.LSB_V - 0.8 for code in codes]
+        pairs = model.run(self.image, model.nominal_parameters(), "list", len(codes),
+                          self.folder.name, "every",
+                          **{f"v{index}": level for index, level in enumerate(levels)})
+        self.assertEqual([code for _, code in pairs], codes)
+
+    def test_swapped_stage1_shares_move_codes(self):
+        print("model: stage-1 bits 4 and 3 swapped on the p side move codes")
+        params = model.nominal_parameters()
+        params["s1_p_b4"], params["s1_p_b3"] = params["s1_p_b3"], params["s1_p_b4"]
+        codes = list(range(8, 1016, 16))
+        levels = [(code + 0.5) * model.LSB_V - 0.8 for code in codes]
+        pairs = model.run(self.image, params, "list", len(codes), self.folder.name, "swapped",
+                          **{f"v{index}": level for index, level in enumerate(levels)})
+        self.assertNotEqual([code for _, code in pairs], codes)
+
     def test_half_gain_flip_section_moves_codes(self):
         print("model: a flip section twice as large halves the residue")
         params = model.nominal_parameters()
