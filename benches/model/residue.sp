@@ -111,6 +111,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+* Each AC run keeps its operating point in a plot of its own, which the
+* lines after it read in place of a separate operating point. Each such run
+* starts with no other plot, so without that plot the one before it is the
+* constants.
+option keepopinfo
 let vddv = @vsup[dc]
 set vddv = "$&vddv"
 set bad = 0
@@ -162,23 +167,21 @@ save voutp voutn ota_inn ota_inp vtp#branch vtn#branch vdda
 alter vxlevel dc = $levelv
 alter vcm0 dc = $stepv
 foreach target 0.5 -0.5 0
+  * At 0 V the offset and its correction are both zero, so that point
+  * needs no operating point of its own before its AC run.
   let off = -0.12*$target
   set offv = "$&off"
   alter vxoff dc = $offv
-  op
-  let vod = v(voutp) - v(voutn)
-  if abs(vod) > 0.01
-    let off2 = $offv*$target/vod
-    set offv = "$&off2"
-    alter vxoff dc = $offv
+  if $target ne 0
     op
     let vod = v(voutp) - v(voutn)
+    if abs(vod) > 0.01
+      let off2 = $offv*$target/vod
+      set offv = "$&off2"
+      alter vxoff dc = $offv
+    end
   end
-  if v(vdda) < 1.5
-    echo "operating point at $target V failed"
-    set bad = 1
-  end
-  set vodv = "$&vod"
+  destroy all
   alter vtp ac = 1
   alter vtn ac = -1
   alter itp ac = 0
@@ -189,6 +192,21 @@ foreach target 0.5 -0.5 0
     ac dec 1 10 100
   end
   set pv = $curplot
+
+  * its operating point
+  setplot previous
+  strcmp noop $curplot const
+  if $noop = 0
+    echo "the AC run at $target V kept no operating point"
+    set bad = 1
+  end
+  let vod = v(voutp) - v(voutn)
+  if v(vdda) < 1.5
+    echo "operating point at $target V failed"
+    set bad = 1
+  end
+  set vodv = "$&vod"
+  setplot $pv
   let v1 = (v(ota_inn) - v(ota_inp))/2
   let i1 = (i(vtp) - i(vtn))/2
   let aol = (v(voutp) - v(voutn))/(v(ota_inn) - v(ota_inp))
@@ -224,12 +242,22 @@ save xp xn voutp voutn apb5 apb4 apb3 apb2 apb1 apb0 apbd apbf anb5 anb4 anb3 an
 alter vamp dc = 0
 alter vrst dc = $vddv
 alter vxoff dc = 0
-op
-echo "conversion state: summing nodes $&v(xp) and $&v(xn) V, outputs $&v(voutp) and $&v(voutn) V"
 foreach grp b5 b4 b3 b2 b1 b0 bd bf
   alter vp{$grp} ac = 1
   alter vn{$grp} ac = -1
   ac lin 1 1meg 1meg
+  strcmp notfirst $grp b5
+  if $notfirst = 0
+    set pv = $curplot
+    setplot previous
+    strcmp noop $curplot const
+    if $noop = 0
+      echo "the AC run in the conversion state kept no operating point"
+      set bad = 1
+    end
+    echo "conversion state: summing nodes $&v(xp) and $&v(xn) V, outputs $&v(voutp) and $&v(voutn) V"
+    setplot $pv
+  end
   let rp = real(v(xp)/v(ap{$grp}))
   let rn = real(v(xn)/v(an{$grp}))
   echo "s1_p_{$grp} = $&rp"
