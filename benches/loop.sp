@@ -24,8 +24,13 @@ itb 0 xota.vfbg dc 0 ac 0
 set num_threads=1
 save xota.vfb xota.vfbg vtb#branch vdda voutp voutn xp xn ota_inp ota_inn vcm_in xota.vbn vref xota.s xota.dn xota.dp xota.cmg xota.cmc vtp#branch vtn#branch vtc#branch
 
-* Operating point at the level that the rig's transient frame found
-op
+* Each AC run keeps its operating point in a plot of its own, which the
+* lines after it read in place of a separate operating point. The first
+* run at each point starts with no other plot, so without that plot the one
+* before it is the constants.
+option keepopinfo
+
+* Links opened for AC
 alter @r.xota.rlnk[resistance] = 1e15
 alter @r.xota.rfbl[resistance] = 1e15
 
@@ -35,51 +40,153 @@ if $rig_ok = 0
   set bad = 1
 end
 
-* residue loop at +0.5, -0.5 and 0 V differential output
-foreach target 0.5 -0.5 0
-  let off = -0.12*$target
-  set offv = "$&off"
-  alter vxoff dc = $offv
-  op
-  let vod = v(voutp) - v(voutn)
-  if abs(vod) > 0.01
-    let off2 = $offv*$target/vod
-    set offv = "$&off2"
+* Operating points
+* With the input common mode moved by -50 and +50 mV: -0.5 V differential
+* output alone, for the headroom table. With it unmoved: the residue loop at
+* -0.5, +0.5 and 0 V, zero last for the loop figures below.
+foreach dcm -0.05 0.05 0
+  alter vxcm dc = $dcm
+  if $dcm = 0
+    set targets = ( -0.5 0.5 0 )
+  else
+    set targets = ( -0.5 )
+  end
+  foreach target $targets
+    * At 0 V the offset and its correction are both zero, so that point
+    * needs no operating point of its own before its AC run.
+    let off = -0.12*$target
+    set offv = "$&off"
     alter vxoff dc = $offv
-    op
+    if $target ne 0
+      op
+      let vod = v(voutp) - v(voutn)
+      if abs(vod) > 0.01
+        let off2 = $offv*$target/vod
+        set offv = "$&off2"
+        alter vxoff dc = $offv
+      end
+    end
+
+    * Tian's first run: series injection, over the whole sweep at 0 V and
+    * at 10 Hz alone elsewhere, where only the low-frequency gain and
+    * feedback factor are read
+    alter vtp ac = 1
+    alter vtn ac = -1
+    alter itp ac = 0
+    alter itn ac = 0
+    alter vtc ac = 0
+    alter itc ac = 0
+    destroy all
+    if $target = 0
+      ac dec 20 10 10g
+    else
+      ac lin 1 10 10
+    end
+    set pv = $curplot
+    let aol = (v(voutp) - v(voutn))/(v(ota_inn) - v(ota_inp))
+    if $target = 0
+      let adb = 20*log10(mag(aol[0]))
+    else
+      let adb = 20*log10(mag(aol))
+    end
+
+    * its operating point
+    setplot previous
+    strcmp noop $curplot const
+    if $noop = 0
+      echo "the AC run at $target V kept no operating point"
+      set bad = 1
+    end
     let vod = v(voutp) - v(voutn)
+    set vodv = "$&vod"
+    if $dcm = 0
+      if v(vdda) < 1.5
+        set bad = 1
+      end
+      let vocm = (v(voutp) + v(voutn))/2
+      echo "op: vod $&vod vocm $&vocm xp $&v(xp) s $&v(xota.s) dn $&v(xota.dn) dp $&v(xota.dp)"
+    end
+    setplot $pv
+
+    * headroom: Vds less Vdsat of the tail, input pair, cascodes and loads
+    * (worse side of each pair), at -0.5 V, the worse side's swing; the gain
+    * at +0.5 and 0 V is in the open-loop lines
+    if $target = -0.5
+      let m_tail = abs(@m.xota.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m2 = abs(@m.xota.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt2.msky130_fd_pr__nfet_01v8[vdsat])
+      if m2 < m_tail
+        let m_tail = m2
+      end
+      let m_pair = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let m2 = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      if m2 < m_pair
+        let m_pair = m2
+      end
+      let m_ncasc = abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+      let m2 = abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+      if m2 < m_ncasc
+        let m_ncasc = m2
+      end
+      let m_pcasc = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let m2 = abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      if m2 < m_pcasc
+        let m_pcasc = m2
+      end
+      let m_load = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
+      let m2 = abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+      if m2 < m_load
+        let m_load = m2
+      end
+      set mline = "$dcm  $vodv  $&m_tail  $&m_pair  $&m_ncasc  $&m_pcasc  $&m_load"
+      set agv = "$&adb"
+      if $dcm < 0
+        set mline_low = "$mline"
+        set ag_low = "$agv"
+      end
+      if $dcm = 0
+        set mline_mid = "$mline"
+        set ag_mid = "$agv"
+      end
+      if $dcm > 0
+        set mline_high = "$mline"
+        set ag_high = "$agv"
+      end
+    end
+
+    * Tian's second run: shunt injection
+    if $dcm = 0
+      let v1 = (v(ota_inn) - v(ota_inp))/2
+      let i1 = (i(vtp) - i(vtn))/2
+      alter vtp ac = 0
+      alter vtn ac = 0
+      alter itp ac = 1
+      alter itn ac = -1
+      if $target = 0
+        ac dec 20 10 10g
+      else
+        ac lin 1 10 10
+      end
+      let v2 = (v(ota_inn) - v(ota_inp))/2
+      let i2 = (i(vtp) - i(vtn))/2
+      let t = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) + {$pv}.v1 + i2))
+      let tmag = mag(t)
+      let tph = 180/pi*cph(t)
+      let amag = mag({$pv}.aol)
+      let adb = {$pv}.adb
+      if $target = 0
+        let bet = tmag[0]/amag[0]
+      else
+        let bet = tmag/amag
+      end
+      echo "open-loop gain at vod $vodv V: $&adb dB, feedback factor $&bet"
+      set adb_{$target} = "$&adb"
+    end
   end
-  if v(vdda) < 1.5
-    set bad = 1
-  end
-  let vocm = (v(voutp) + v(voutn))/2
-  echo "op: vod $&vod vocm $&vocm xp $&v(xp) s $&v(xota.s) dn $&v(xota.dn) dp $&v(xota.dp)"
-  set vodv = "$&vod"
-  alter vtp ac = 1
-  alter vtn ac = -1
-  alter itp ac = 0
-  alter itn ac = 0
-  ac dec 20 10 10g
-  set pv = $curplot
-  let v1 = (v(ota_inn) - v(ota_inp))/2
-  let i1 = (i(vtp) - i(vtn))/2
-  let aol = (v(voutp) - v(voutn))/(v(ota_inn) - v(ota_inp))
-  alter vtp ac = 0
-  alter vtn ac = 0
-  alter itp ac = 1
-  alter itn ac = -1
-  ac dec 20 10 10g
-  let v2 = (v(ota_inn) - v(ota_inp))/2
-  let i2 = (i(vtp) - i(vtn))/2
-  let t = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) + {$pv}.v1 + i2))
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  let amag = mag({$pv}.aol)
-  let adb = 20*log10(amag[0])
-  let bet = tmag[0]/amag[0]
-  echo "open-loop gain at vod $vodv V: $&adb dB, feedback factor $&bet"
-  set adb_{$target} = "$&adb"
 end
+echo "margins (V):  cm shift  vod   tail  pair  ncasc pcasc load, open-loop gain"
+echo "margins (V):  $mline_low  gain $ag_low dB"
+echo "margins (V):  $mline_mid  gain $ag_mid dB"
+echo "margins (V):  $mline_high  gain $ag_high dB"
 
 * phase margin and gain-bandwidth, at zero differential output
 let fc = -1
@@ -156,62 +263,6 @@ end
 let tb0 = 20*log10(tmag[0])
 echo "bias loop: low-frequency loop gain $&tb0 dB, crossover $&fcb Hz, phase margin $bpmv deg"
 alter itb ac = 0
-
-* headroom: Vds less Vdsat of the tail, input pair, cascodes and loads (worse side of each pair),
-* at -0.5 V differential output, the worse side's swing, with the input common mode moved by
-* -50, 0 and +50 mV; the gain at +0.5 and 0 V is in the open-loop lines above
-echo "margins (V):  cm shift  vod   tail  pair  ncasc pcasc load, open-loop gain"
-foreach dcm -0.05 0 0.05
-  alter vxcm dc = $dcm
-  foreach target -0.5
-    let off = -0.12*$target
-    set offv = "$&off"
-    alter vxoff dc = $offv
-    op
-    let vod = v(voutp) - v(voutn)
-    if abs(vod) > 0.01
-      let off2 = $offv*$target/vod
-      alter vxoff dc = $&off2
-      op
-      let vod = v(voutp) - v(voutn)
-    end
-    let m_tail = abs(@m.xota.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-    let m2 = abs(@m.xota.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmt2.msky130_fd_pr__nfet_01v8[vdsat])
-    if m2 < m_tail
-      let m_tail = m2
-    end
-    let m_pair = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let m2 = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    if m2 < m_pair
-      let m_pair = m2
-    end
-    let m_ncasc = abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-    let m2 = abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-    if m2 < m_ncasc
-      let m_ncasc = m2
-    end
-    let m_pcasc = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let m2 = abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if m2 < m_pcasc
-      let m_pcasc = m2
-    end
-    let m_load = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-    let m2 = abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-    if m2 < m_load
-      let m_load = m2
-    end
-    set mline = "$dcm  $&vod  $&m_tail  $&m_pair  $&m_ncasc  $&m_pcasc  $&m_load"
-    alter vtp ac = 1
-    alter vtn ac = -1
-    alter itp ac = 0
-    alter itn ac = 0
-    alter vtc ac = 0
-    alter itc ac = 0
-    ac lin 1 10 10
-    let ag = 20*log10(mag((v(voutp) - v(voutn))/(v(ota_inn) - v(ota_inp))))
-    echo "margins (V):  $mline  gain $&ag dB"
-  end
-end
 
 * figures
 let g1 = $adb_0.5
