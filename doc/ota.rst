@@ -413,6 +413,15 @@ output with the input-referred gain of the sampled cells; it prints no
 figure unless the operating point and that gain are in range. Both decks are
 in ``signoff/skorvi.toml``; their run times are in the README.
 
+Every AC run computes its own operating point by gmin stepping, several to
+tens of seconds each, so both decks set ngspice's ``keepopinfo`` and read the
+operating point, its checks and the headroom table's devices from the AC run
+that needs it rather than from a separate ``op``. A separate ``op`` runs only
+where the offset for +0.5 or -0.5 V needs correcting before the AC run. The
+headroom table's middle row shares the residue loop's -0.5 V point, and
+only the 0 V point, whose crossover and phase the figures read, is swept;
+the others run at 10 Hz alone.
+
 Start-up and the other phases
 -----------------------------
 
