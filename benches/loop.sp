@@ -20,9 +20,14 @@ itc 0 xota.cmg dc 0 ac 0
 vtb xota.vfbg xota.vfb dc 0 ac 0
 itb 0 xota.vfbg dc 0 ac 0
 
+* vcm_in buffer loop break across the link from its output to its
+* inverting input, also opened for AC
+vtv xota.vcmf vcm_in dc 0 ac 0
+itv 0 xota.vcmf dc 0 ac 0
+
 .control
 set num_threads=1
-save xota.vfb xota.vfbg vtb#branch vdda voutp voutn xp xn ota_inp ota_inn vcm_in xota.vbn vref xota.s xota.dn xota.dp xota.cmg xota.cmc vtp#branch vtn#branch vtc#branch
+save xota.vfb xota.vfbg vtb#branch xota.vcmf vtv#branch vdda voutp voutn xp xn ota_inp ota_inn vcm_in xota.vbn vref xota.s xota.dn xota.dp xota.cmg xota.cmc vtp#branch vtn#branch vtc#branch
 
 * Each AC run keeps its operating point in a plot of its own, which the
 * lines after it read in place of a separate operating point. The first
@@ -33,6 +38,7 @@ option keepopinfo
 * Links opened for AC
 alter @r.xota.rlnk[resistance] = 1e15
 alter @r.xota.rfbl[resistance] = 1e15
+alter @r.xota.rvfl[resistance] = 1e15
 
 * a failed operating point would fall back to the supply-at-zero state: flag it
 set bad = 0
@@ -264,6 +270,34 @@ let tb0 = 20*log10(tmag[0])
 echo "bias loop: low-frequency loop gain $&tb0 dB, crossover $&fcb Hz, phase margin $bpmv deg"
 alter itb ac = 0
 
+* Loop of the vcm_in buffer
+* In this state only its 1 pF and stage 2's top plates load vcm_in, the
+* lightest load it sees, where its margin is least.
+alter vtv ac = 1
+alter itv ac = 0
+ac dec 20 10 10g
+set pv = $curplot
+let v1 = v(xota.vcmf)
+let i1 = i(vtv)
+alter vtv ac = 0
+alter itv ac = 1
+ac dec 20 10 10g
+let t = -1/(1 - 1/(2*({$pv}.i1*v(xota.vcmf) - {$pv}.v1*i(vtv)) + {$pv}.v1 + i(vtv)))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+let fcv = -1
+let phcv = -1000
+meas ac fcv when tmag=1 fall=1
+meas ac phcv find tph when tmag=1 fall=1
+set vpmv = -1
+if fcv > 0
+  let vpm = 180 + phcv
+  set vpmv = "$&vpm"
+end
+let tv0 = 20*log10(tmag[0])
+echo "vcm_in buffer loop: low-frequency loop gain $&tv0 dB, crossover $&fcv Hz, phase margin $vpmv deg"
+alter itv ac = 0
+
 * figures
 let g1 = $adb_0.5
 let g2 = $adb_-0.5
@@ -279,6 +313,7 @@ set gminv = "$&gmin"
 let pmx = $pmv
 let cmpmx = $cmpmv
 let bpmx = $bpmv
+let vpmx = $vpmv
 let gbwx = $gbwv
 let badx = $bad
 if badx > 0.5
@@ -286,6 +321,7 @@ if badx > 0.5
   let pmx = -1
   let cmpmx = -1
   let bpmx = -1
+  let vpmx = -1
   let gbwx = -1
 end
 if pmx > 0
@@ -296,6 +332,9 @@ if cmpmx > 0
 end
 if bpmx > 0
   echo "bias_pm_deg = $bpmv"
+end
+if vpmx > 0
+  echo "buffer_pm_deg = $vpmv"
 end
 if badx < 0.5
   echo "dc_gain_db = $gminv"
