@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by people who had only the
-specification and the plan, and who reported only faults that they could show
-with a failing case. Each case below was checked against the plan and the plan
-was changed. A second reading of the plan added cases S1 to S3 later. The last
-column names the test or run that covers each case now.
+The plan was reviewed before circuit work from the specification and the plan
+alone. The review worked a conversion through every block, pushed the plan
+to its limits (headroom, range, stability and start-up at the worst corner,
+the logic's sequences, the CPU time of the longest run) and recomputed its
+budgets, and it reports only faults shown with a failing case. Each case
+below was checked against the plan and the plan was changed. A second
+reading of the plan added cases S1 to S3 later. The last column names the
+test or run that covers each case now.
 
 .. list-table::
    :header-rows: 1
