@@ -122,16 +122,27 @@ drop at 0.28 V. Its two branches draw 15 uA more from vdda: the staircase's
 
 Fix
 ---
-Not kept. Attempt 1 met this row, but in the whole sign-off run of
-``.ci/run`` on a clean clone with it in place, ``staircase_high``'s highest
-stage-2 code at ss_hot fell from 83 to 80, below the ``redundancy_high``
-row's 81, which it had met before; a rerun of that deck alone at ss_hot with
-the attempt and without the split supply pins gave 80 again (``signoff sim
-signoff/skorvi.toml staircase_high --corner ss_hot``). The same run read
-``sampling_sndr`` 71.3 and 71.2 dB at ss_hot and ss_cold (73.2 and 75.1
-before). The bias is therefore back to its 2.5 uA branch, the row stays in
-``signoff/pending``, and a next attempt must speed ``vcp`` up without moving
-the stage-2 codes, or find why the faster bias moves them.
+Attempt 1 met this row, but in the whole sign-off run of ``.ci/run`` on a
+clean clone with it in place, ``staircase_high``'s highest stage-2 code at
+ss_hot fell from 83 to 80, below the ``redundancy_high`` row's 81. It was
+taken back then. The bias network was later rebuilt for a fast wake-up (note
+on the wake-up): ``vcp`` now comes from a follower, and the row reads 7.950
+to 7.994 over 10 samples at each corner (``signoff sim signoff/skorvi.toml
+residue_gain --samples 10``, judged from the first valid conversion).
+
+The staircase's 83 and 80 were both settled converters. The highest stage-2
+code came from +0.07 V, whose fifth comp1 decision falls within about 1 mV of
+comp1's threshold with the deck's +15 mV shift; whichever way it goes, the
+output code is 555 and the redundancy takes it. The circuit of the time,
+run with its frames 3.3 us later (``staircase_high`` at ss_hot, a scratch
+copy of the rig with reset released at 401.5 T), gave stage-1 code 33 and
+stage-2 code 83 again. With the wake-up's follower and buffer, before the
+CMFB's reset was added, the same input gave 34 and 67 at ss_hot, and the
+final circuit gives 33 and 83 or 84 at every corner. A row that turns on one
+millivolt is not a test of the redundancy, so ``staircase_high`` now adds two
+probes 2.0 and 3.5 mV below +0.07 V; at every corner at least one of them
+takes that decision low and reaches a stage-2 code of 81 or 82 (the design
+review, case M1).
 
 For the record, with attempt 1 the row also held at tt (7.978 to 7.991, sigma 0.0041) and ff_hot (7.954 to
 7.970, sigma 0.0047), 10 samples each (worst 7.92 and 7.94 before). The
