@@ -86,8 +86,23 @@ edges of cycles 3 to 8, applies the dummy half step at 8.5 and amplifies the
 residue from 9.0 to 15.0, while stage 2 tracks the OTA. Stage 2 decides its
 seven bits on the rising edges of cycles 0 to 6 of the next conversion, and
 ``ctrl`` registers the corrected code with ``valid`` at 7.0. A code is thus
-valid 20.5 clock periods (171 ns) after its sample. Codes are valid from the
-fourth conversion after the supplies are up.
+valid 20.5 clock periods (171 ns) after its sample.
+
+Wake-up
+~~~~~~~
+
+Release ``rst_n`` once the supplies, the reference and the bias current are
+up; the first conversion starts at the next rising clock edge. Codes are
+valid from the fourth conversion, which samples its input 417 ns after the
+supplies are up (517 ns after a 100 ns supply ramp from zero starts) and
+gives its code 171 ns later. Releasing ``rst_n`` later only gives the bias
+more time. Every converter bench releases reset as the supplies come up and
+counts codes from that conversion. The project row ``bias_start`` holds the
+wake-up: on a deck of the OTA alone, every bias node (the reference
+amplifier's input less vref, both cascode biases, the PMOS load bias,
+``vcm_in`` and the CMFB node) and the output common mode are within 8 mV of
+their settled levels in that conversion, at every corner in 10 mismatch
+samples each (the results below give the worst).
 
 The logic's timing is closed in the stock OpenROAD flow for sky130hd at
 120 MHz, at the slow and fast corners with a 5 % derate; the port budgets

@@ -40,3 +40,9 @@ the first decks counted from the sixth conversion, the staircase at every
 corner and both offset signs read 0.28 to 0.71 LSB, and the ripple deck
 shifted no code at tt and ss_hot. The converter's codes are valid from the
 fourth conversion after the supplies are up.
+
+That last sentence did not hold: the decks released reset 246 ns after the
+supplies were up, so their fourth conversion came after about six
+conversions' worth of settling, and the bias network still moved in the
+sines' first records at the slow corners. The note on the wake-up gives the
+repair; the decks now release reset as the supplies come up.

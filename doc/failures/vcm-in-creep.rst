@@ -52,3 +52,7 @@ third frame, and the ripple deck takes its codes on the corner's supply
 after the same warm-up as before. A buffered ``vcm_in`` (a follower whose
 level is set by a replica in the string) would remove the creep and is the
 way to go if a later row needs it.
+
+Later, for the wake-up within four conversions, ``vcm_in`` became the output
+of a unit-gain buffer of the string's top, and the NMOS cascode bias moved
+off the string (note on the wake-up).

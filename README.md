@@ -173,13 +173,14 @@ which the next code is right, and that no output is unknown after reset.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `staircase` (`scripts/staircase_bench.py`, a command bench) | the whole converter on `benches/staircase.sp`: eight DC inputs from -0.79 to +0.79 V counted from the fourth conversion after reset, comp1 with a -15 mV threshold shift; then the block runs of the model at the same corner and the model with the same inputs and shift | `max_error_lsb`, `power_mw` and power by block, each code, `stage2_min`, `stage2_max`, `model_match_lsb` |
-| `benches/staircase_high.sp` | the same converter deck with a +15 mV shift | `max_error_lsb`, `stage2_max` |
+| `staircase` (`scripts/staircase_bench.py`, a command bench) | the whole converter on `benches/staircase.sp`: eight DC inputs from -0.79 to +0.79 V counted from the fourth conversion after the supplies are up, comp1 with a -15 mV threshold shift; then the block runs of the model at the same corner and the model with the same inputs and shift | `max_error_lsb`, `power_mw` and power by block, each code, `stage2_min`, `stage2_max`, `model_match_lsb` |
+| `benches/staircase_high.sp` | the same converter deck with a +15 mV shift, plus two redundancy probes at +0.068 and +0.0665 V after the eight inputs, judged on the staircase's endpoint line | `max_error_lsb`, `stage2_max` |
 | `benches/staircase_mismatch.sp` | the same with no added offset, four mismatch seeds at tt | `max_error_lsb` |
 | `benches/ripple.sp` | whole converter, eight code-centre inputs on the corner's supply and under 30 mVpp, 4.1 MHz square ripple on vdda | `code_shift_lsb` |
-| `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers, from the supply ramp | `settle_error_mv`, `gain`, `settle_error_0p45_mv`, `bias_error_mv` |
-| `benches/residue_gain.sp` | the same circuit, a shorter run for the gain alone, ten mismatch samples a corner | `gain` |
-| `benches/loop.sp` | OTA in the amplification configuration at the level that a transient frame finds, Tian's method on the residue, CM and bias loops | `pm_deg`, `cm_pm_deg`, `bias_pm_deg`, `dc_gain_db`, `gbw_mhz` |
+| `benches/residue.sp` | stage 1, OTA and stage 2 as load, bench phases through the blocks' drivers, from the supply ramp; frame 2 samples when the converter's first valid conversion does | `settle_error_mv`, `gain`, `settle_error_0p45_mv` |
+| `benches/startup.sp` | the OTA alone from a zero supply, loaded by a replica of stage 1's array and stage 2's input built from the kit's devices, under the logic's phases with reset released as the supplies come up, frames 0 to 13; no figures unless every node is within 0.5 mV between the last two frames | `vfb_error_mv`, `vcp_error_mv`, `vcm_in_error_mv`, `cmfb_error_mv`, `vbp_error_mv`, `vcn_error_mv`, `vocm_error_mv`, `worst_error_mv` |
+| `benches/residue_gain.sp` | the same circuit, a shorter run for the gain alone from the first valid conversion, ten mismatch samples a corner | `gain` |
+| `benches/loop.sp` | OTA in the amplification configuration at the level that a transient frame finds, Tian's method on the residue, CM, bias and `vcm_in` buffer loops | `pm_deg`, `cm_pm_deg`, `bias_pm_deg`, `buffer_pm_deg`, `dc_gain_db`, `gbw_mhz` |
 | `benches/psrr.sp` | the same configuration, 1 MHz on vdda, 20 mismatch samples | `psrr_db` |
 | `benches/comp2.sp` | comp2 on the real stage-2 DAC, last decision bisected after two searches | `resolve_steps` |
 | `benches/comp1_offset.sp` | comp1's offset by bisection, 20 mismatch samples a corner | `offset_abs_mv` |
@@ -191,8 +192,10 @@ which the next code is right, and that no output is unknown after reset.
 | `make flow-bench` | `rtl/ctrl.sv` through the stock OpenROAD flow on sky130hd at 120 MHz, timed at a slow and a fast corner (`doc/flow.rst`) | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 The converter decks share `benches/converter_rig.sp`: vdda through 0.5 ohm
-and vref through 10 ohm, both ramped from zero, 10 uA into ibias, the input
-through 50 ohm a side, and the clock with 100 ps edges through 50 ohm. The
+and vref through 10 ohm, both ramped from zero in 100 ns, 10 uA into ibias,
+the input through 50 ohm a side, and the clock with 100 ps edges through
+50 ohm. Reset is released at the first rising clock edge after the supplies
+are up (12.5 T), and no deck takes a code before the fourth conversion. The
 logic runs in d_cosim behind bridges with explicit delays. The measurement
 scripts (`benches/*_post.py`) have their tests in `tests/`. Every run uses
 one ngspice thread; the mismatch samples have fixed seeds.
