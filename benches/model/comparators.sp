@@ -15,7 +15,10 @@
 * and vcmin are the residue deck's, set ahead of this.
 
 * Solver
-.options klu
+* rshunt: at ss_cold with the stage-2 inputs below about 0.8 V the comp2
+* fixture's transient stopped on a step too small at 4 ns; 1 Tohm from each
+* node to ground lets it through and moves no figure.
+.options klu rshunt=1e12
 
 *** comp1 fixture
 .param cs=1.9p rbias=10meg tr=2n tclk=4n tper=8.3333n
