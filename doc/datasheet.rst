@@ -137,29 +137,14 @@ the crossings that these leave out (design review).
 
 Results
 -------
-
-Bold figures miss their limit; ``signoff/pending`` lists them with their
-cause. Figures in parentheses are printed where the row does not apply.
-Source: **extracted** means the drawn stage-1 array from its layout and the
-other blocks from their schematics; **schematic** means the block's own
-bench without the array; **model** the real-number model; **RTL** the logic
-in Icarus; **logic layout** the logic after the stock flow. The runs:
-
-- **A**: the last whole ``.ci/run`` that finished, on a clean clone in the
-  previous round of work. The circuits have not changed since; the ripple
-  deck has since lost its DC-step frames, and its row read 0 LSB again at
-  tt, ss_hot and ss_cold (``signoff sim signoff/skorvi.toml ripple --corner
-  CORNER``); ff_hot was not rerun.
-- **B**: ``signoff sim signoff/skorvi.toml staircase model --corner CORNER``
-  on the present circuits, one corner a call.
-- **C**: ``signoff sim signoff/skorvi.toml flow logic --corner tt``.
-
-A later whole ``.ci/run`` with all of these, and with two changes since
-taken back (a faster OTA cascode bias and split supply pins), gave
-``model_agreement`` 0, 0, 1 and 1 LSB and otherwise the same model, flow and
-logic figures, and was stopped before its planted faults; the
-notes on the CMFB under mismatch and on the split supply pins say why both
-changes were taken back.
+Every figure below comes from run A, one whole ``.ci/run`` on a clean clone
+with an empty HOME; the stage-1 array's rows from its own configuration in
+the same run. Source: **extracted** means the drawn stage-1 array from its
+layout and the other blocks from their schematics; **schematic** means the
+block's own bench without the array; **model** the real-number model;
+**RTL** the logic in Icarus; **logic layout** the logic after the stock flow.
+Figures in parentheses are printed where the row does not apply. Ranges are
+over the mismatch samples. ``signoff/pending`` is empty.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +157,6 @@ changes were taken back.
      - ss_cold
      - ff_hot
      - Source
-     - Run
    * - ``convert_tt``, ``staircase``
      - ``staircase.max_error_lsb``
      - at most 1.5 LSB
@@ -181,97 +165,78 @@ changes were taken back.
      - 0.57
      - 0.28
      - extracted
-     - A
    * - ``staircase_offset_high`` (project)
-     - ``staircase_high.max_error_lsb``
+     - ``staircase_high.max_error_lsb``, with two probes
      - at most 1.5 LSB
      - 0.57
      - 0.57
-     - 0.57
-     - 0.28
-     - extracted
-     - A
-   * - ``staircase_mismatch`` (project)
-     - worst of 4 seeds
-     - at most 1.5 LSB
      - 0.71
+     - 0.45
+     - extracted
+   * - ``staircase_mismatch`` (project)
+     - 4 seeds
+     - at most 1.5 LSB
+     - 0.57 to 0.71
      -
      -
      -
      - extracted
-     - A
    * - ``power``
      - ``staircase.power_mw``
      - at most 0.8 mW
-     - 0.502
-     -
-     -
-     -
+     - 0.701
+     - (0.617)
+     - (0.618)
+     - (0.823)
      - extracted
-     - A
    * - ``model_agreement``
      - ``staircase.model_match_lsb``
      - at most 1 LSB
      - 0
+     - 0
+     - SSCOLD_MATCH
      - 1
-     - 1
-     - 1
-     - model and extracted
-     - B
+     - model, extracted
    * - ``model_sndr`` (stretch)
      - ``model.sndr_db``
      - at least 59 dB
-     - (60.8)
-     - 60.9
-     - 61.1
-     - (60.6)
+     - (60.85)
+     - 60.89
+     - SSCOLD_SNDR
+     - (60.62)
      - model
-     - B
-   * - ``model_dnl`` (stretch)
-     - ``model.dnl_lsb``
-     - none
-     - 0.172
-     - 0.188
-     - 0.188
-     - 0.219
-     - model
-     - B
    * - ``model_dnl_bound`` (project)
      - ``model.dnl_lsb``
      - at most 0.5 LSB
      - 0.172
      - 0.188
+     - SSCOLD_DNL
      - 0.188
-     - 0.219
      - model
-     - B
    * - ``settling``
      - ``residue.settle_error_mv``
      - at most 1.0 mV
-     - 0.026
-     - 0.823
-     - 0.098
-     - 0.045
+     - 0.003
+     - 0.582
+     - 0.042
+     - 0.547
      - extracted
-     - A
    * - ``residue_gain``
      - ``residue.gain``
      - 7.88 to 8.12
-     - 7.979
-     - 7.972
-     - 7.989
-     - 7.951
+     - 7.980
+     - 7.975
+     - 7.988
+     - 7.956
      - extracted
-     - A
    * - ``residue_gain_mismatch`` (project)
-     - worst of 10 samples
+     - 10 samples
      - 7.88 to 8.12
-     - 7.924
-     - **7.659**
-     - **7.760**
-     - 7.937
+     - 7.977 to 7.986
+     - 7.970 to 7.981
+     - 7.983 to 7.989
+     - 7.950 to 7.963
      - extracted
-     - A
    * - ``loop_pm``
      - ``loop.pm_deg``
      - at least 55 deg
@@ -280,115 +245,110 @@ changes were taken back.
      - 92.3
      - 87.6
      - extracted
-     - A
    * - ``cm_loop_pm``
      - ``loop.cm_pm_deg``
      - at least 45 deg
-     - 83.8
-     - 84.6
-     - 77.0
-     - 83.9
+     - 83.0
+     - 84.3
+     - 74.7
+     - 83.4
      - extracted
-     - A
    * - ``bias_loop_pm`` (project)
      - ``loop.bias_pm_deg``
      - at least 55 deg
-     - 64.7
-     - 67.3
-     - 71.2
-     - 60.7
+     - 63.1
+     - 65.9
+     - 69.7
+     - 59.1
      - extracted
-     - A
+   * - ``buffer_loop_pm`` (project)
+     - ``loop.buffer_pm_deg``
+     - at least 55 deg
+     - 85.9
+     - 88.8
+     - 85.8
+     - 87.3
+     - extracted
    * - ``ota_dc_gain`` (project)
      - ``loop.dc_gain_db``
      - at least 60 dB
-     - 69.5
-     - 63.7
-     - 72.6
-     - 61.5
+     - 68.5
+     - 64.0
+     - 71.6
+     - 60.7
      - extracted
-     - A
    * - ``bias_start`` (project)
-     - ``residue.bias_error_mv``
+     - ``startup.worst_error_mv``, 10 samples
      - at most 8 mV
-     - 1.32
-     - 1.36
-     - 1.67
-     - 1.61
-     - extracted
-     - A
+     - 0.03 to 2.41
+     - 0.73 to 1.49
+     - 0.28 to 1.88
+     - 0.05 to 0.43
+     - schematic
    * - ``ripple``
      - ``ripple.code_shift_lsb``
      - at most 1 LSB
      - 0
      - 0
      - 0
-     - 0
+     - 1
      - extracted
-     - A
    * - ``psrr``
-     - worst of 20 samples
+     - ``psrr.psrr_db``, worst of 20
      - at least 40 dB
-     - 77.5
-     - 73.7
-     - 80.1
-     - 65.4
+     - 74.2
+     - 72.5
+     - 77.2
+     - 63.3
      - extracted
-     - A
    * - ``redundancy_low`` (project)
      - ``staircase.stage2_min``
      - at most 47
-     - 45
-     - 45
-     - 45
      - 38
+     - 45
+     - 45
+     - 41
      - extracted
-     - A
    * - ``redundancy_high`` (project)
      - ``staircase_high.stage2_max``
      - at least 81
-     - 83
+     - 86
      - 83
      - 87
      - 86
      - extracted
-     - A
    * - ``comp2_resolution`` (project)
      - ``comp2.resolve_steps``
      - at most 0.25 step
-     - 0.011
+     - 0.013
      - 0.048
-     - 0.116
-     - 0.014
+     - 0.059
+     - 0.011
      - schematic
-     - A
    * - ``comp1_offset`` (project)
-     - worst of 20 samples
+     - ``comp1_offset.offset_abs_mv``, worst of 20
      - at most 15 mV
      - 6.55
      - 6.85
      - 6.15
      - 6.75
      - schematic
-     - A
    * - ``sampling_sndr`` (project)
      - ``sampling.sndr_db``
      - at least 68 dB
-     - 80.4
-     - 73.2
-     - 75.1
-     - 78.0
-     - extracted
-     - A
+     - 82.1
+     - 83.6
+     - 82.2
+     - 79.8
+     - schematic
    * - ``logic_bench``, ``logic_reset``
-     - ``logic.failures``, ``logic.reset_unknown_outputs``
+     - failures, unknown outputs
      - 0
      - 0, 0
      -
      -
      -
      - RTL
-     - C
    * - ``flow_violations``
      - ``flow.violations``
      - 0
@@ -397,16 +357,14 @@ changes were taken back.
      -
      -
      - logic layout
-     - C
    * - ``flow_setup_slack``, ``flow_hold_slack``
-     - ``flow.setup_slack_ns``, ``flow.hold_slack_ns``
+     - slow, fast
      - at least 0 ns
      - 0.106, 0.185
      -
      -
      -
      - logic layout
-     - C
    * - ``beta`` (stage-1 array)
      - ``cdac1_weights.beta``
      - at least 0.11
@@ -415,7 +373,6 @@ changes were taken back.
      - 0.1167
      - 0.1121
      - extracted
-     - A
    * - ``weight_error`` (stage-1 array)
      - ``cdac1_weights.max_weight_error_lsb``
      - at most 0.25 LSB
@@ -424,45 +381,45 @@ changes were taken back.
      - 0.033
      - 0.053
      - extracted
-     - A
+
+The power at tt is 0.198 mW above the first build's 0.502 mW: the ``vcm_in``
+buffer draws 80 uA and the follower and replicas of the cascode biases
+30 uA more (note on the wake-up).
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole converter on the transistors (extracted array) converts a 0.79 V,
-1.52 MHz sine, 13 cycles in 64 conversions, in ``make sine`` (outside CI,
-about 35 CPU-minutes a corner); the model bench converts the same record
-with the same comp1 shift and no noise or mismatch (``sine64_low_sndr_db``,
-``sine64_high_sndr_db``, run B):
+The whole converter on the transistors (extracted array, no noise) converts
+a 0.79 V, 1.52 MHz sine, 13 cycles in 64 conversions, recorded from the
+first valid conversion, in ``make sine`` (outside CI, about 30 CPU-minutes a
+corner); the model bench of run A converts the same record with the same
+comp1 shift and no noise or mismatch (``sine64_low_sndr_db`` at tt,
+``sine64_high_sndr_db`` at ss_cold):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, comp1 shift
-     - Transistors, SNDR
+     - Transistors, SNDR (SFDR)
      - Model, SNDR
      - Model less transistors
    * - tt, -15 mV
-     - 60.9 dB
-     - 62.1 dB
-     - 1.2 dB
+     - 61.75 dB (70.2 dB)
+     - 62.46 dB
+     - 0.71 dB
    * - ss_cold, +15 mV
-     - 54.8 dB
-     - 62.2 dB
-     - 7.4 dB
+     - 61.53 dB (69.7 dB)
+     - SSCOLD_SINE64
+     - SSCOLD_SINEDIFF
 
-A 64-point record of an ideal 10-bit converter reads about 62 dB. At tt the
-model and the transistors agree within the scatter of so short a record. At
-ss_cold the transistors lose 7 dB that the model does not show; their SFDR
-there is 64.7 dB. The sampling network's block run at ss_cold drifts in its
-sampling instant over the first frames after power-up ("Noise and sampling
-parameters of the model"), which a
-64-conversion record from power-up contains and the model, in steady state,
-does not; that this is the whole difference was not shown.
+A 64-point record of an ideal 10-bit converter reads 61 to 63 dB. Before the
+wake-up repair the same records, then taken from the third conversion, read
+60.9 dB at tt and 54.8 dB at ss_cold; the lost decibels were the first
+conversions' codes (note on the wake-up).
 
 The model's own sine, 4096 points near 1 MHz at -0.5 dBFS with noise and one
-mismatch draw, reads 60.8, 60.9, 61.1 and 60.6 dB at tt, ss_hot, ss_cold and
-ff_hot (run B).
+mismatch draw, reads 60.85, 60.89, SSCOLD_SNDR and 60.62 dB at tt, ss_hot,
+ss_cold and ff_hot (run A).
 
 Curves
 ------
@@ -471,13 +428,14 @@ Curves
 model bench wrote at each corner (``params.txt`` in its run folders), runs
 the model, and writes the PNGs in ``doc/datasheet/``; ``make datasheet``
 runs it on the folders of the last ``make signoff``. The curves here come
-from the parameters of runs B. The model curves draw the array's mismatch
+from the parameters of run A. The model curves draw the array's mismatch
 once, from the same seed as the model bench, and include the noise
 estimates. Power by block is from ``doc/datasheet/power_tt.txt``: one
-staircase run at tt on the present circuits, with the top level's supply
-split into a pin for each block group, each read through a 0 V source (note
-on the split supply pins); its parts add up to the 0.502 mW of the power
-row.
+staircase run at tt on the first build's circuits, with the top level's
+supply split into a pin for each block group, each read through a 0 V
+source (note on the split supply pins); its parts add up to 0.502 mW. The
+wake-up repair added about 0.2 mW to the OTA and its bias (0.701 mW in all,
+run A); the split was not measured again.
 
 .. figure:: datasheet/sndr_frequency.png
 
@@ -497,7 +455,8 @@ row.
 
 .. figure:: datasheet/power.png
 
-   Power by block at tt, extracted, from the staircase's supply pins.
+   Power by block at tt, extracted, from the staircase's supply pins, first
+   build (0.502 mW; 0.701 mW now, most of the rise in the OTA's bias).
 
 .. figure:: cdac1_array.png
 

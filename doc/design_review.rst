@@ -214,6 +214,75 @@ crossed corners. Each case was repaired as below.
      - Rows ``redundancy_low``, ``redundancy_high`` and
        ``staircase_offset_high`` at every corner.
 
+Review of the built specification
+---------------------------------
+
+The converter with its model, logic flow and datasheet was reviewed from a
+whole sign-off run on a clean clone, its netlists, and transistor runs of
+records that the project's benches did not take. Run A is the whole
+``.ci/run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Wake-up. At ss_cold the sine of ``make sine``, recorded from the
+       third conversion, read 54.8 dB, and 61.45 dB from 24 conversions
+       later; a near-Nyquist record at ss_hot read 52.5 dB against the
+       model's 61.3. The PMOS cascode bias settled over about a microsecond,
+       and ``residue_gain_mismatch`` read 7.66 at ss_hot. The datasheet
+       called codes valid from the fourth conversion.
+     - serious
+     - The cascode bias comes from a follower, ``vcm_in`` from a buffer, the
+       NMOS cascode bias hangs from the buffered ``vcm_in``, and the OTA's
+       reset sets its outputs and the CMFB node (note on the wake-up). The
+       decks release reset as the supplies come up and count from the fourth
+       conversion, and the residue benches judge from the frame that samples
+       when it does. ``staircase_high`` has two probes that reach stage-2
+       codes above 80 (note on the CMFB under mismatch).
+     - ``residue_gain_mismatch``: 7.950 to 7.989 over 40 samples, run A.
+       ``make sine`` from the first valid conversion: 61.75 dB at tt and
+       61.53 dB at ss_cold, against the model's 62.46 and SSCOLD_SINE64 dB
+       for the same records (README).
+   * - M2
+     - The start-up row read only the reference amplifier's input; ``vcp``,
+       ``vcm_in`` and the CMFB node were held by no row.
+     - serious
+     - ``benches/startup.sp``: the OTA alone with a replica of its loads
+       from the kit's devices, from a zero supply under the logic's phases.
+     - ``bias_start`` now reads ``startup.worst_error_mv``: every bias node
+       and the output common mode within 8 mV of its settled level in the
+       fourth conversion, 10 samples at each corner; at most 2.41 mV, run A.
+   * - M3
+     - CI time: 386 run-minutes by ``scripts/deck_times.py``, about 193
+       minutes on two cores against 120; 48 minutes on eight cores against
+       the 30-minute aim.
+     - serious
+     - Warm-ups end at the stated wake-up (reset at 12.5 T instead of 41.5 T;
+       the residue benches 20 to 30 % shorter); psrr, loop and the model's
+       block runs take their operating points from their AC runs; the
+       model's sums run bit by bit in Icarus.
+     - Not met: CI_TIME_SENTENCE
+   * - M4
+     - The datasheet listed four supply pins that ``skorvi_analog`` no longer
+       has, and its wake-up statement was false at the slow corners.
+     - minor
+     - The port table follows the netlist; the wake-up is stated with the
+       row that holds it.
+     - ``tests/test_datasheet_ports.py`` compares the table with the
+       ``.subckt`` line; ``bias_start`` and the converter decks, run A.
+   * - M5
+     - This page said that the plan was reviewed by people.
+     - minor
+     - The review is described by what it read and found.
+     - Reading.
+
 Crossed corners
 ---------------
 

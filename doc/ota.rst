@@ -120,10 +120,12 @@ Ports
 Levels in amplification
 -----------------------
 
-From the loop bench's operating point at +/-0.5 V differential output in the
-whole sign-off run of CI, schematic OTA on the extracted array. The
-summing-node level comes from the rig's transient frame at each corner (see
-Benches).
+From the loop bench's operating point at -0.5 V differential output in run A
+(README), schematic OTA on the extracted array. The summing-node level comes
+from the rig's transient frame at each corner (see Benches). With ``vcm_in``
+buffered, the rig's frame no longer pulls ``vcm_in`` down while the top
+plates charge, and the summing nodes sit 30 to 60 mV higher than the first
+build's rig reported; the converter's own frames always had them there.
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +135,21 @@ Benches).
      - Outputs (CM)
      - Tail node
    * - tt
-     - 0.719 V
-     - 0.783 V
-     - 0.148 V
+     - 0.744 V
+     - 0.799 V
+     - 0.169 V
    * - ss_hot
-     - 0.694 V
-     - 0.783 V
-     - 0.142 V
+     - 0.707 V
+     - 0.802 V
+     - 0.152 V
    * - ss_cold
-     - 0.777 V
-     - 0.783 V
-     - 0.143 V
+     - 0.774 V
+     - 0.800 V
+     - 0.140 V
    * - ff_hot
-     - 0.659 V
-     - 0.782 V
-     - 0.153 V
+     - 0.717 V
+     - 0.796 V
+     - 0.201 V
 
 The pair's Vgs in amplification is 0.51 V at ff_hot and 0.63 V at ss_cold in
 this kit (lvt threshold 0.41 to 0.67 V at L 0.15 and zero back bias).
@@ -157,9 +159,9 @@ Headroom
 
 Vds less Vdsat (BSIM's vdsat) of the worse device of each pair, and the
 open-loop gain, in the amplification configuration with the input common
-mode moved by -50, 0 and +50 mV: the loop bench's ``margins`` lines in the
-whole sign-off run of CI, schematic. All columns are at +/-0.5 V differential
-output, where the cascodes are tightest.
+mode moved by -50, 0 and +50 mV: the loop bench's ``margins`` lines in run A,
+schematic. All columns are at -0.5 V differential output, where the cascodes
+are tightest.
 
 .. list-table::
    :header-rows: 1
@@ -174,119 +176,122 @@ output, where the cascodes are tightest.
      - Gain
    * - tt
      - -50 mV
-     - 0.004 V
-     - 0.164 V
-     - 0.095 V
-     - 0.292 V
-     - 0.152 V
-     - 70.5 dB
-   * - tt
-     - 0
-     - 0.045 V
-     - 0.122 V
-     - 0.085 V
-     - 0.302 V
-     - 0.152 V
-     - 68.3 dB
-   * - tt
-     - +50 mV
-     - 0.086 V
-     - 0.080 V
-     - 0.080 V
-     - 0.307 V
-     - 0.152 V
-     - 65.3 dB
-   * - ss_hot
-     - -50 mV
-     - -0.031 V
-     - 0.148 V
-     - 0.084 V
-     - 0.109 V
-     - 0.095 V
-     - 65.3 dB
-   * - ss_hot
-     - 0
-     - 0.012 V
-     - 0.107 V
-     - 0.063 V
-     - 0.130 V
-     - 0.096 V
-     - 62.9 dB
-   * - ss_hot
-     - +50 mV
-     - 0.052 V
-     - 0.065 V
-     - 0.055 V
-     - 0.138 V
-     - 0.096 V
-     - 59.3 dB
-   * - ss_cold
-     - -50 mV
-     - 0.019 V
-     - 0.190 V
-     - 0.108 V
-     - 0.137 V
-     - 0.179 V
-     - 72.3 dB
-   * - ss_cold
-     - 0
-     - 0.060 V
-     - 0.148 V
-     - 0.101 V
-     - 0.145 V
-     - 0.180 V
+     - 0.021 V
+     - 0.134 V
+     - 0.116 V
+     - 0.270 V
+     - 0.162 V
      - 70.9 dB
+   * - tt
+     - 0
+     - 0.066 V
+     - 0.092 V
+     - 0.110 V
+     - 0.276 V
+     - 0.162 V
+     - 68.5 dB
+   * - tt
+     - +50 mV
+     - 0.107 V
+     - 0.050 V
+     - 0.107 V
+     - 0.279 V
+     - 0.162 V
+     - 64.1 dB
+   * - ss_hot
+     - -50 mV
+     - -0.030 V
+     - 0.126 V
+     - 0.110 V
+     - 0.068 V
+     - 0.122 V
+     - 65.9 dB
+   * - ss_hot
+     - 0
+     - 0.020 V
+     - 0.085 V
+     - 0.094 V
+     - 0.083 V
+     - 0.123 V
+     - 64.0 dB
+   * - ss_hot
+     - +50 mV
+     - 0.062 V
+     - 0.043 V
+     - 0.088 V
+     - 0.089 V
+     - 0.123 V
+     - 60.0 dB
+   * - ss_cold
+     - -50 mV
+     - 0.012 V
+     - 0.177 V
+     - 0.140 V
+     - 0.156 V
+     - 0.144 V
+     - 72.9 dB
+   * - ss_cold
+     - 0
+     - 0.057 V
+     - 0.135 V
+     - 0.133 V
+     - 0.163 V
+     - 0.144 V
+     - 71.6 dB
    * - ss_cold
      - +50 mV
-     - 0.102 V
-     - 0.105 V
-     - 0.097 V
-     - 0.149 V
-     - 0.180 V
-     - 68.9 dB
+     - 0.099 V
+     - 0.093 V
+     - 0.130 V
+     - 0.167 V
+     - 0.144 V
+     - 69.6 dB
    * - ff_hot
      - -50 mV
-     - -0.015 V
-     - 0.135 V
-     - 0.081 V
-     - 0.434 V
-     - 0.132 V
-     - 67.4 dB
+     - 0.032 V
+     - 0.083 V
+     - 0.090 V
+     - 0.354 V
+     - 0.208 V
+     - 65.8 dB
    * - ff_hot
      - 0
-     - 0.025 V
-     - 0.094 V
-     - 0.066 V
-     - 0.449 V
-     - 0.133 V
-     - 63.9 dB
+     - 0.073 V
+     - 0.041 V
+     - 0.085 V
+     - 0.359 V
+     - 0.208 V
+     - 60.7 dB
    * - ff_hot
      - +50 mV
-     - 0.066 V
-     - 0.052 V
-     - 0.060 V
-     - 0.456 V
-     - 0.133 V
-     - 59.3 dB
+     - 0.112 V
+     - -0.001 V
+     - 0.082 V
+     - 0.362 V
+     - 0.208 V
+     - 51.9 dB
 
 The tail is deliberately left near its saturation edge: its output
 resistance only sets common-mode rejection, and every millivolt taken from it
 goes to the input pair, whose output resistance sets the gain. With the input
-common mode 50 mV low the tail is 31 mV into triode at ss_hot and the gain is
-still 65.3 dB; the CM loop keeps the output common mode. With it 50 mV high
-the pair keeps 52 to 65 mV at the hot corners and the gain falls to 59.3 dB
-at ss_hot and ff_hot, below the 60 dB that the design review asks for across
-the output range. The row ``ota_dc_gain`` judges the nominal common mode
-only, so this shortfall is not gated yet.
+common mode 50 mV low the tail is 30 mV into triode at ss_hot and the gain is
+still 65.9 dB; the CM loop keeps the output common mode. At the nominal
+common mode the input pair keeps only 41 mV at ff_hot, where the gain is
+60.7 dB against the row's 60; with it 50 mV high the pair reaches the edge of
+triode at ff_hot and the gain falls to 51.9 dB (60.0 dB at ss_hot), below the
+60 dB that the design review asks for across the output range. The row
+``ota_dc_gain`` judges the nominal common mode only, so this shortfall is not
+gated. The PMOS cascodes keep 68 mV at ss_hot: the follower sets ``vcp``
+about 50 mV below the first build's replica there.
 
 Results
 -------
 
-The loop and psrr rows come from the whole sign-off run of CI, in which the
+The loop, psrr and start-up rows come from run A (README), in which the
 benches load the OTA with the extracted stage-1 array, its switch block and
 cdac2 (schematics), and the other rows from the runs named in them. The GBW
 target of 230 MHz is this note's plan, not a row of the specification;
-ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
+ss_hot falls short of it at 220 MHz with 89.8 degrees of margin.
 
 .. list-table::
    :header-rows: 1
@@ -307,59 +312,66 @@ ss_hot falls short of it at 221 MHz with 89.8 degrees of margin.
      - 55 deg
    * - CM-loop phase margin
      - loop, ``cm_pm_deg``
-     - 83.8 deg
-     - 84.6 deg
-     - 77.0 deg
-     - 83.9 deg
+     - 83.0 deg
+     - 84.3 deg
+     - 74.7 deg
+     - 83.4 deg
      - 45 deg
    * - Reference-amplifier loop phase margin
      - loop, ``bias_pm_deg``
-     - 64.7 deg
-     - 67.3 deg
-     - 71.2 deg
-     - 60.7 deg
+     - 63.1 deg
+     - 65.9 deg
+     - 69.7 deg
+     - 59.1 deg
+     - 55 deg
+   * - ``vcm_in`` buffer loop phase margin
+     - loop, ``buffer_pm_deg``
+     - 85.9 deg
+     - 88.8 deg
+     - 85.8 deg
+     - 87.3 deg
      - 55 deg
    * - DC gain, lowest of -0.5, 0, +0.5 V out
      - loop, ``dc_gain_db``
-     - 69.5 dB
-     - 63.7 dB
-     - 72.6 dB
-     - 61.5 dB
+     - 68.5 dB
+     - 64.0 dB
+     - 71.6 dB
+     - 60.7 dB
      - 60 dB
    * - GBW into the real load
      - loop, ``gbw_mhz``
-     - 287 MHz
-     - 221 MHz
-     - 365 MHz
-     - 255 MHz
+     - 284 MHz
+     - 220 MHz
+     - 360 MHz
+     - 251 MHz
      - 230 MHz
    * - Residue-loop crossover
      - loop
-     - 30.1 MHz
-     - 23.6 MHz
-     - 37.0 MHz
-     - 25.1 MHz
+     - 29.8 MHz
+     - 23.4 MHz
+     - 36.8 MHz
+     - 24.7 MHz
      -
    * - Feedback factor at 10 Hz
      - loop
      - 0.076
-     - 0.087
-     - 0.082
-     - 0.071
+     - 0.086
+     - 0.083
+     - 0.070
      -
    * - Supply rejection at 1 MHz, worst of 20 samples
      - psrr, ``psrr_db``
-     - 77.5 dB
-     - 73.7 dB
-     - 80.1 dB
-     - 65.4 dB
+     - 74.2 dB
+     - 72.5 dB
+     - 77.2 dB
+     - 63.3 dB
      - 40 dB
-   * - Reference amplifier's input less vref at 595 ns
-     - residue, ``bias_error_mv``
-     - 1.32 mV
-     - 1.36 mV
-     - 1.67 mV
-     - 1.61 mV
+   * - Largest bias-node distance from settled, fourth conversion, 10 samples
+     - startup, ``worst_error_mv``
+     - 2.41 mV
+     - 1.49 mV
+     - 1.88 mV
+     - 0.43 mV
      - 8 mV
    * - Power from vdda, amplification, ibias included, first build at 80 uA a side (not rerun)
      - scratch operating point
@@ -438,40 +450,21 @@ the others run at 10 Hz alone.
 Start-up and the other phases
 -----------------------------
 
-After the supply ramp (0 to 0.4 us) and the first conversion at 0.6 us, the
-output common mode in amplification is within 20 mV of its final value after
-about five conversions at tt and eight at ss_hot, and the summing-node level
-within 10 mV after six at tt and ten at ss_hot (scratch transient). ``vcm_in``
-is within 5 mV of its final value after four conversions at tt and eight at
-ss_hot. Benches of the whole converter should let about 2 us pass after the
-supply ramp before they judge anything. Those figures predate the split of
-the CMFB caps into 15 fF and 45 fF.
+The converter releases reset as the supplies come up, and its fourth
+conversion is the first valid one; it samples 517 ns after a 100 ns supply
+ramp from zero starts. ``benches/startup.sp`` runs the OTA alone from a zero
+supply, loaded by a replica of stage 1's array and stage 2's input built
+from the kit's devices, under the logic's phases, and reads each bias node
+and the output common mode in that conversion and in the 14th; the project
+row ``bias_start`` holds the largest distance within 8 mV at every corner in
+10 mismatch samples each. In run A (README) the largest was 2.41 mV at tt,
+1.49 mV at ss_hot, 1.88 mV at ss_cold and 0.43 mV at ff_hot, ``vcm_in`` or
+the output common mode in every case. A node that moves by more than 0.5 mV
+between the last two frames makes the run print no figure.
 
-With the split, a scratch copy of ``signoff sim signoff/skorvi.toml
-staircase --corner ss_cold`` (extracted stage-1 array) gives the following
-output common mode at stage 2's sampling edge:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Frame
-     - 1
-     - 2
-     - 3
-     - 5
-     - 9
-   * - Equal sense and refresh caps (V)
-     - 1.113
-     - 1.012
-     - 0.834
-     - 0.800
-     - 0.792
-   * - 15 fF sense, 45 fF refresh (V)
-     - 1.127
-     - 0.947
-     - 0.778
-     - 0.787
-     - 0.789
+Before the wake-up repair, the same reading on the residue stage gave
+287 mV on ``vcp`` and 203 mV on ``vcm_in`` at ss_hot in the fourth
+conversion (note on the wake-up).
 
 While the stage tracks, the OTA inputs sit at ``vcm_in``: the input pair goes
 into triode, the tail node rises to 0.33 to 0.34 V and the shorted outputs'
@@ -482,11 +475,17 @@ sense caps see the outputs.
 Not done
 --------
 
-- No layout, no extraction. An extracted netlist has no ``rlnk`` element, so
-  the CM-loop part of the loop bench will need another break point then.
+- No layout, no extraction. An extracted netlist has no ``rlnk``, ``rfbl``
+  or ``rvfl`` element, so the loop bench will need other break points then.
 - No noise analysis, no mismatch in the loop bench, no supply rejection at
   other frequencies than 1 MHz.
-- Power at ff_hot is 0.431 mW; the 0.4 mW limit is stated at tt only.
-- Settling, power, start-up, the reference loop's margin, the input
-  capacitance and the switch on-resistance sweeps were one-off runs outside
-  the repository.
+- The OTA and its bias draw about 0.6 mW at tt since the wake-up repair,
+  against the plan's 0.4 mW; the converter's 0.701 mW stays within the
+  specification's 0.8 mW. The split by block was not measured again.
+- The first build's power, settling and input-capacitance figures above
+  were one-off runs outside the repository and were not rerun.
+- The residue bench's output rings from step to step by about 0.25 mV at
+  ff_hot under trapezoidal integration (the CMFB's switched caps have time
+  constants far below the 1 ns step); with gear integration the settling
+  figure there reads 0.28 mV instead of 0.55 mV. The benches keep the
+  trapezoidal rule, so the row carries that ringing.
