@@ -194,7 +194,7 @@ over the mismatch samples. ``signoff/pending`` is empty.
      - at most 1 LSB
      - 0
      - 0
-     - SSCOLD_MATCH
+     - 1
      - 1
      - model, extracted
    * - ``model_sndr`` (stretch)
@@ -202,7 +202,7 @@ over the mismatch samples. ``signoff/pending`` is empty.
      - at least 59 dB
      - (60.85)
      - 60.89
-     - SSCOLD_SNDR
+     - 61.10
      - (60.62)
      - model
    * - ``model_dnl_bound`` (project)
@@ -210,7 +210,7 @@ over the mismatch samples. ``signoff/pending`` is empty.
      - at most 0.5 LSB
      - 0.172
      - 0.188
-     - SSCOLD_DNL
+     - 0.203
      - 0.188
      - model
    * - ``settling``
@@ -409,8 +409,8 @@ comp1 shift and no noise or mismatch (``sine64_low_sndr_db`` at tt,
      - 0.71 dB
    * - ss_cold, +15 mV
      - 61.53 dB (69.7 dB)
-     - SSCOLD_SINE64
-     - SSCOLD_SINEDIFF
+     - 62.38 dB
+     - 0.85 dB
 
 A 64-point record of an ideal 10-bit converter reads 61 to 63 dB. Before the
 wake-up repair the same records, then taken from the third conversion, read
@@ -418,7 +418,7 @@ wake-up repair the same records, then taken from the third conversion, read
 conversions' codes (note on the wake-up).
 
 The model's own sine, 4096 points near 1 MHz at -0.5 dBFS with noise and one
-mismatch draw, reads 60.85, 60.89, SSCOLD_SNDR and 60.62 dB at tt, ss_hot,
+mismatch draw, reads 60.85, 60.89, 61.10 and 60.62 dB at tt, ss_hot,
 ss_cold and ff_hot (run A).
 
 Curves

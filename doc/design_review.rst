@@ -248,7 +248,7 @@ records that the project's benches did not take. Run A is the whole
        codes above 80 (note on the CMFB under mismatch).
      - ``residue_gain_mismatch``: 7.950 to 7.989 over 40 samples, run A.
        ``make sine`` from the first valid conversion: 61.75 dB at tt and
-       61.53 dB at ss_cold, against the model's 62.46 and SSCOLD_SINE64 dB
+       61.53 dB at ss_cold, against the model's 62.46 and 62.38 dB
        for the same records (README).
    * - M2
      - The start-up row read only the reference amplifier's input; ``vcp``,
@@ -286,7 +286,8 @@ records that the project's benches did not take. Run A is the whole
 Crossed corners
 ---------------
 
-The block benches were run once outside CI, by ``make crossed``, at the
+The block benches were run once outside CI, by ``make crossed``, on the
+circuits before the wake-up repair (not run again since), at the
 crossings that the specification's ranges allow and the four locked corners
 leave out. Each used the benches' own rows as its measure; the psrr and
 comp1-offset benches were called but judged nothing there, because their
@@ -377,10 +378,9 @@ they are.
 Review runs
 -----------
 
-The runs that the review asked for. The whole sign-off run is
-``signoff run signoff/skorvi.toml`` through ``make test``, on the extracted
-stage-1 array with the other blocks from their schematics; single benches
-were run with ``signoff sim signoff/skorvi.toml BENCH --corner CORNER``.
+The runs that the review asked for. The whole sign-off run is run A of the
+README, ``signoff run signoff/skorvi.toml`` through ``make test`` on the
+extracted stage-1 array with the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -408,16 +408,17 @@ were run with ``signoff sim signoff/skorvi.toml BENCH --corner CORNER``.
    * - R4
      - OTA tail Vds less Vdsat at ss_cold, input common mode moved by -50, 0
        and +50 mV, at -0.5 V differential output
-     - -29, 22 and 66 mV; open-loop gain 73.6, 72.6 and 71.4 dB. With the
-       90 uA core the tail leaves saturation at -50 mV (the first build kept
-       19 mV there), while the gain stays above 70 dB.
-     - loop bench at ss_cold, ``margins`` lines, ``signoff sim``
+     - 12, 57 and 99 mV; open-loop gain 72.9, 71.6 and 69.6 dB. The tail
+       keeps saturation at -50 mV since the summing nodes sit where the
+       converter's own frames put them (OTA note, levels).
+     - loop bench at ss_cold, ``margins`` lines, whole sign-off run
    * - R5
      - 0.45 V residue step at tt, error 45 ns into amplification
-     - 0.127 mV
+     - 0.44 mV
      - residue bench at tt, ``settle_error_0p45_mv``, whole sign-off run
    * - S3, L6
      - Staircase with comp1's offset of either sign at every corner: lowest
        stage-2 code with the negative one, highest with the positive one
-     - tt 45 and 83, ss_hot 45 and 83, ss_cold 45 and 87, ff_hot 38 and 86
+     - tt 38 and 86, ss_hot 45 and 83, ss_cold 45 and 87, ff_hot 41 and 86;
+       the highest now includes two probes (case M1)
      - rows ``redundancy_low`` and ``redundancy_high``, whole sign-off run

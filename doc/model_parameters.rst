@@ -136,9 +136,9 @@ slope against the step within 3 ns of the edge if that is later.
 Results
 -------
 
-``signoff sim signoff/skorvi.toml params --corner CORNER`` with a bench that
-runs ``python3 scripts/model_params.py`` (extracted stage-1 array, the other
-blocks from their schematics):
+The values are the ``params.txt`` that the model bench of run A (README)
+wrote at each corner, copied into the table (extracted stage-1 array, the
+other blocks from their schematics):
 
 .. list-table:: Model parameters (extracted stage-1 array, other blocks schematic)
    :header-rows: 1
@@ -149,270 +149,273 @@ blocks from their schematics):
      - ss_cold
      - ff_hot
    * - ``s1_p_b5``
-     - 0.3495
-     - 0.3645
-     - 0.3647
-     - 0.3274
+     - 0.3485
+     - 0.3638
+     - 0.3641
+     - 0.3261
    * - ``s1_p_b4``
-     - 0.1747
-     - 0.1823
-     - 0.1823
-     - 0.1637
+     - 0.1742
+     - 0.1819
+     - 0.1821
+     - 0.1631
    * - ``s1_p_b3``
-     - 0.08735
-     - 0.09113
-     - 0.09116
-     - 0.08184
+     - 0.08711
+     - 0.09095
+     - 0.09103
+     - 0.08152
    * - ``s1_p_b2``
-     - 0.04372
-     - 0.0456
-     - 0.04561
-     - 0.04097
+     - 0.04359
+     - 0.04551
+     - 0.04555
+     - 0.04081
    * - ``s1_p_b1``
-     - 0.02187
-     - 0.02281
-     - 0.02282
-     - 0.0205
+     - 0.02181
+     - 0.02277
+     - 0.02278
+     - 0.02042
    * - ``s1_p_b0``
-     - 0.01093
-     - 0.0114
-     - 0.0114
-     - 0.01024
+     - 0.0109
+     - 0.01138
+     - 0.01139
+     - 0.0102
    * - ``s1_p_bd``
-     - 0.01093
-     - 0.0114
-     - 0.0114
-     - 0.01024
+     - 0.0109
+     - 0.01137
+     - 0.01138
+     - 0.0102
    * - ``s1_p_bf``
-     - 0.09979
-     - 0.1041
-     - 0.1041
-     - 0.09348
+     - 0.0995
+     - 0.1039
+     - 0.104
+     - 0.09311
    * - ``s1_n_b5``
-     - 0.3508
-     - 0.3657
-     - 0.3658
-     - 0.3289
+     - 0.3498
+     - 0.3649
+     - 0.3652
+     - 0.3276
    * - ``s1_n_b4``
-     - 0.1754
-     - 0.1828
-     - 0.1829
-     - 0.1645
+     - 0.1749
+     - 0.1825
+     - 0.1826
+     - 0.1638
    * - ``s1_n_b3``
-     - 0.08767
-     - 0.0914
-     - 0.09143
-     - 0.08221
+     - 0.08742
+     - 0.09122
+     - 0.0913
+     - 0.08188
    * - ``s1_n_b2``
-     - 0.04387
-     - 0.04573
-     - 0.04575
-     - 0.04115
+     - 0.04375
+     - 0.04564
+     - 0.04568
+     - 0.04099
    * - ``s1_n_b1``
-     - 0.02195
-     - 0.02288
-     - 0.02288
-     - 0.02059
+     - 0.02189
+     - 0.02283
+     - 0.02285
+     - 0.02051
    * - ``s1_n_b0``
-     - 0.01097
-     - 0.01143
-     - 0.01143
-     - 0.01028
+     - 0.01093
+     - 0.01141
+     - 0.01142
+     - 0.01024
    * - ``s1_n_bd``
-     - 0.01097
-     - 0.01143
-     - 0.01143
-     - 0.01028
+     - 0.01094
+     - 0.01141
+     - 0.01142
+     - 0.01024
    * - ``s1_n_bf``
-     - 0.1001
-     - 0.1044
-     - 0.1044
-     - 0.09388
+     - 0.09985
+     - 0.1042
+     - 0.1043
+     - 0.0935
    * - ``s1_unit_f``
      - 3.824e-15
      - 4.836e-15
      - 4.836e-15
      - 2.983e-15
    * - ``ota_a0_m``
-     - 2986
-     - 1539
-     - 4242
-     - 1252
+     - 2643
+     - 1576
+     - 3800
+     - 1078
    * - ``ota_a0_z``
-     - 4812
-     - 3148
-     - 6597
-     - 2461
+     - 4172
+     - 3191
+     - 5448
+     - 2167
    * - ``ota_a0_p``
-     - 2987
-     - 1540
-     - 4243
-     - 1253
+     - 2644
+     - 1577
+     - 3801
+     - 1079
    * - ``loop_fu_hz``
-     - 3.006e+07
-     - 2.354e+07
-     - 3.703e+07
-     - 2.525e+07
+     - 2.966e+07
+     - 2.329e+07
+     - 3.681e+07
+     - 2.465e+07
    * - ``loop_beta``
-     - 0.09973
-     - 0.1042
-     - 0.1058
-     - 0.09342
+     - 0.09943
+     - 0.1041
+     - 0.1056
+     - 0.09304
    * - ``res_tau_s``
-     - 5.062e-09
-     - 6.726e-09
-     - 4.643e-09
-     - 5.979e-09
+     - 5.099e-09
+     - 6.775e-09
+     - 4.654e-09
+     - 6.095e-09
    * - ``ota_sr_v_per_s``
-     - 1.801e+08
-     - 1.336e+08
-     - 1.74e+08
-     - 1.563e+08
+     - 1.848e+08
+     - 1.389e+08
+     - 1.739e+08
+     - 1.575e+08
    * - ``ota_vo_max_p_v``
-     - 1.504
-     - 1.4
-     - 1.469
-     - 1.441
+     - 1.493
+     - 1.401
+     - 1.446
+     - 1.442
    * - ``ota_vo_max_n_v``
-     - -1.475
-     - -1.395
-     - -1.453
-     - -1.397
+     - -1.496
+     - -1.402
+     - -1.45
+     - -1.446
    * - ``ota_vocm_v``
-     - 0.8052
-     - 0.814
-     - 0.8089
-     - 0.7989
+     - 0.8093
+     - 0.8162
+     - 0.7922
+     - 0.8163
    * - ``vref_v``
      - 0.8
      - 0.8
      - 0.8
      - 0.8
    * - ``vcm_in_v``
-     - 1.08
-     - 1.072
-     - 1.115
-     - 1.039
+     - 1.102
+     - 1.077
+     - 1.148
+     - 1.05
    * - ``s2_p_b6``
-     - 0.3561
+     - 0.356
      - 0.3694
-     - 0.3701
+     - 0.3699
      - 0.3388
    * - ``s2_p_b5``
-     - 0.1781
+     - 0.178
      - 0.1847
-     - 0.185
+     - 0.1849
      - 0.1695
    * - ``s2_p_b4``
-     - 0.08902
+     - 0.089
      - 0.09232
-     - 0.09242
+     - 0.09237
      - 0.08472
    * - ``s2_p_b3``
-     - 0.04451
+     - 0.0445
      - 0.04616
-     - 0.04619
+     - 0.04617
      - 0.04236
    * - ``s2_p_b2``
-     - 0.02234
-     - 0.02338
-     - 0.02341
-     - 0.02101
+     - 0.0224
+     - 0.0234
+     - 0.02345
+     - 0.02105
    * - ``s2_p_b1``
-     - 0.01117
-     - 0.01169
+     - 0.0112
      - 0.0117
-     - 0.01051
+     - 0.01172
+     - 0.01052
    * - ``s2_p_b0``
-     - 0.005584
-     - 0.005842
-     - 0.005846
-     - 0.005253
+     - 0.005599
+     - 0.005849
+     - 0.005857
+     - 0.005262
    * - ``s2_p_bd``
-     - 0.005584
-     - 0.005842
-     - 0.005846
-     - 0.005253
+     - 0.005599
+     - 0.005849
+     - 0.005857
+     - 0.005262
    * - ``s2_p_bx``
      - 0.1017
      - 0.1046
-     - 0.1048
+     - 0.1047
      - 0.09774
    * - ``s2_n_b6``
-     - 0.3561
+     - 0.356
      - 0.3694
-     - 0.3699
+     - 0.3697
      - 0.3389
    * - ``s2_n_b5``
      - 0.178
      - 0.1847
-     - 0.1851
+     - 0.185
      - 0.1694
    * - ``s2_n_b4``
-     - 0.08903
-     - 0.09236
-     - 0.09253
+     - 0.08901
+     - 0.09235
+     - 0.09248
      - 0.08471
    * - ``s2_n_b3``
-     - 0.04452
+     - 0.04451
      - 0.04618
-     - 0.04626
+     - 0.04624
      - 0.04236
    * - ``s2_n_b2``
-     - 0.02234
-     - 0.02338
-     - 0.02342
-     - 0.02101
+     - 0.0224
+     - 0.0234
+     - 0.02346
+     - 0.02104
    * - ``s2_n_b1``
-     - 0.01117
-     - 0.01169
-     - 0.01171
-     - 0.01051
+     - 0.0112
+     - 0.0117
+     - 0.01173
+     - 0.01052
    * - ``s2_n_b0``
-     - 0.005585
-     - 0.005845
-     - 0.005855
-     - 0.005253
+     - 0.0056
+     - 0.005851
+     - 0.005866
+     - 0.005262
    * - ``s2_n_bd``
-     - 0.005585
-     - 0.005845
-     - 0.005855
-     - 0.005253
+     - 0.0056
+     - 0.005851
+     - 0.005866
+     - 0.005262
    * - ``s2_n_bx``
      - 0.1017
      - 0.1046
-     - 0.1048
+     - 0.1047
      - 0.09774
    * - ``s2_gain_top``
-     - 0.8133
-     - 0.8467
-     - 0.8469
+     - 0.8134
+     - 0.8468
+     - 0.8484
      - 0.7738
    * - ``comp1_offset_v``
      - -5e-05
      - -5e-05
-     - -5e-05
+     - 5e-05
      - -5e-05
    * - ``comp2_offset_v``
-     - 8.322e-05
-     - 4.995e-05
-     - 2.392e-06
-     - 4.019e-05
+     - 7.82e-05
+     - 4.91e-05
+     - -0.0001566
+     - 4.133e-05
 
-The stage-1 shares sum to 0.799 (p) at tt and 0.834 at ss_cold, so 20 % and
+The stage-1 shares sum to 0.796 (p) at tt and 0.832 at ss_cold, so 20 % and
 17 % of each summing node is parasitic (the OTA's input, comp1, the switch
-block and the array's wiring): ``s1_p_b5`` is 224/641 and 224/614 of a cell.
+block and the array's wiring): ``s1_p_b5`` is 224/643 and 224/615 of a cell.
 The flip section's share ``s1_p_bf`` agrees with ``loop_beta`` to 0.1 % at
-tt and 1.6 % at ss_cold. The array alone gives a feedback factor of 0.1147
+tt and 1.5 % at ss_cold. The array alone gives a feedback factor of 0.1147
 (``cdac1_weights.beta``); the loads on the summing node bring it down to
 about 0.10. ``s1_unit_f`` includes the wiring between the top and bottom
 plates, and moves with the capacitor corner (cap high at ss_cold).
-``ota_a0_p`` and ``ota_a0_m`` match ``loop.dc_gain_db`` (69.5, 63.7, 72.6
-and 61.5 dB in the README's table; here 69.5, 63.7, 72.6 and 62.0 dB), and
-``loop_fu_hz`` the residue-loop crossover of the OTA note (30.1, 23.6, 37.0
-and 25.1 MHz). The stage-2 shares sum to the top-plate gain
-within 0.1 %. Both comparators' offsets, with nominal devices, lie within
-their bisection's resolution of zero.
+``ota_a0_p`` and ``ota_a0_m`` match ``loop.dc_gain_db`` (68.5, 64.0, 71.6
+and 60.7 dB in the README's table; here 68.4, 64.0, 71.6 and 60.6 dB), and
+``loop_fu_hz`` the residue-loop crossover of the OTA note (29.8, 23.4, 36.8
+and 24.7 MHz). The stage-2 shares sum to the top-plate gain within 0.5 %.
+Both comparators' offsets, with nominal devices, lie within their
+bisection's resolution of zero.
+
+The CPU times below were measured on the first build's circuits and were not
+measured again; run A's deck times are in the README.
 
 CPU time per corner, both decks on one thread each (each pays the kit's
 12 s model load), two corners running at once: residue deck 57 to 78 s,

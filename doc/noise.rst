@@ -133,7 +133,10 @@ Results
 -------
 
 Schematic blocks with the extracted stage-1 array, nominal devices, one run
-of ``scripts/model_noise.py`` at each corner.
+of ``scripts/model_noise.py`` at each corner, on the circuits before the
+wake-up repair of the OTA's bias (not run again since). Run A's model bench
+printed ``ota_noise_v`` 0.38 to 0.55 mV over the four corners, and the other
+noise parameters, in its log.
 
 .. list-table::
    :header-rows: 1

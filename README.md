@@ -63,9 +63,9 @@ samples.
 | `staircase_offset_high` (project) | `staircase_high.max_error_lsb`, eight inputs and two probes | at most 1.5 LSB | 0.57 | 0.57 | 0.71 | 0.45 |
 | `staircase_mismatch` (project) | `staircase_mismatch.max_error_lsb`, 4 seeds | at most 1.5 LSB | 0.57 to 0.71 | | | |
 | `power` | `staircase.power_mw` | at most 0.8 mW | 0.701 | (0.617) | (0.618) | (0.823) |
-| `model_agreement` | `staircase.model_match_lsb` | at most 1 LSB | 0 | 0 | SSCOLD_MATCH | 1 |
-| `model_sndr` (stretch) | `model.sndr_db`, 1 MHz, -0.5 dBFS | at least 59 dB | (60.85) | 60.89 | SSCOLD_SNDR | (60.62) |
-| `model_dnl` (stretch), `model_dnl_bound` (project) | `model.dnl_lsb` | none; at most 0.5 LSB | 0.172 | 0.188 | SSCOLD_DNL | 0.188 |
+| `model_agreement` | `staircase.model_match_lsb` | at most 1 LSB | 0 | 0 | 1 | 1 |
+| `model_sndr` (stretch) | `model.sndr_db`, 1 MHz, -0.5 dBFS | at least 59 dB | (60.85) | 60.89 | 61.10 | (60.62) |
+| `model_dnl` (stretch), `model_dnl_bound` (project) | `model.dnl_lsb` | none; at most 0.5 LSB | 0.172 | 0.188 | 0.203 | 0.188 |
 | `settling` | `residue.settle_error_mv` | at most 1.0 mV | 0.003 | 0.582 | 0.042 | 0.547 |
 | `residue_gain` | `residue.gain` | 7.88 to 8.12 | 7.980 | 7.975 | 7.988 | 7.956 |
 | `residue_gain_mismatch` (project) | `residue_gain.gain`, 10 samples | 7.88 to 8.12 | 7.977 to 7.986 | 7.970 to 7.981 | 7.983 to 7.989 | 7.950 to 7.963 |
@@ -87,7 +87,7 @@ samples.
 | `flow_setup_slack`, `flow_hold_slack` | `flow.setup_slack_ns` (slow), `flow.hold_slack_ns` (fast) | at least 0 ns | 0.106, 0.185 | | | |
 
 Figures in parentheses are printed at corners where the row does not apply.
-The model's INL at tt / ss_hot / ss_cold / ff_hot: 0.170 / 0.222 / SSCOLD_INL
+The model's INL at tt / ss_hot / ss_cold / ff_hot: 0.170 / 0.222 / 0.197
 / 0.238 LSB, no missing code. The stage-1 array alone
 (`signoff/cdac1_array.toml`, extracted, corners tt, ss_cold and ff_hot):
 
@@ -117,7 +117,7 @@ array, no noise) against the model's figure for the same record from run A:
 | Corner, comp1 shift | Transistors, SNDR (SFDR) | Model, SNDR | Model less transistors |
 |---|---|---|---|
 | tt, -15 mV | 61.75 dB (70.2 dB) | 62.46 dB | 0.71 dB |
-| ss_cold, +15 mV | 61.53 dB (69.7 dB) | SSCOLD_SINE64 | SSCOLD_SINEDIFF |
+| ss_cold, +15 mV | 61.53 dB (69.7 dB) | 62.38 dB | 0.85 dB |
 
 ## Use
 
