@@ -103,7 +103,7 @@ reset as the supplies come up and count from that conversion, and
 `bias_start` holds every bias node of the OTA within 8 mV of its settled
 level there (`doc/datasheet.rst`, Wake-up). `signoff/pending` is empty, and
 CI prints it. The planted faults: a circuit slip in the OTA
-(`tests/faults/ota_cascode_tap_swapped.patch`, fails `residue_gain`), one in
+(`tests/faults/ota_cascode_bias_resistor_long.patch`, fails `residue_gain`), one in
 the stage-2 DAC that moves the model's DNL
 (`tests/faults/cdac2_extra_cap_square_missing.patch`, fails
 `model_dnl_bound`), one in the layout (`tests/faults/cdac1_b5_on_flip_track.patch`,
