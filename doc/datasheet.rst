@@ -138,8 +138,10 @@ the crossings that these leave out (design review).
 Results
 -------
 Every figure below comes from run A, one whole ``.ci/run`` on a clean clone
-with an empty HOME; the stage-1 array's rows from its own configuration in
-the same run. Source: **extracted** means the drawn stage-1 array from its
+with an empty HOME, in which every row was met; the stage-1 array's rows
+come from its own configuration in the same run. Its planted-fault stage
+was stopped after the OTA fault's patch failed to apply to the rebuilt bias;
+the README says how the faults were checked after that. Source: **extracted** means the drawn stage-1 array from its
 layout and the other blocks from their schematics; **schematic** means the
 block's own bench without the array; **model** the real-number model;
 **RTL** the logic in Icarus; **logic layout** the logic after the stock flow.
@@ -200,15 +202,15 @@ over the mismatch samples. ``signoff/pending`` is empty.
    * - ``model_sndr`` (stretch)
      - ``model.sndr_db``
      - at least 59 dB
-     - (60.85)
-     - 60.89
+     - (60.84)
+     - 60.87
      - 61.10
-     - (60.62)
+     - (60.63)
      - model
    * - ``model_dnl_bound`` (project)
      - ``model.dnl_lsb``
      - at most 0.5 LSB
-     - 0.172
+     - 0.203
      - 0.188
      - 0.203
      - 0.188
@@ -418,7 +420,7 @@ wake-up repair the same records, then taken from the third conversion, read
 conversions' codes (note on the wake-up).
 
 The model's own sine, 4096 points near 1 MHz at -0.5 dBFS with noise and one
-mismatch draw, reads 60.85, 60.89, 61.10 and 60.62 dB at tt, ss_hot,
+mismatch draw, reads 60.84, 60.87, 61.10 and 60.63 dB at tt, ss_hot,
 ss_cold and ff_hot (run A).
 
 Curves
@@ -475,7 +477,10 @@ What is not covered
   of the bias network and ``vcm_in`` ("Converter model").
 - The whole-converter sine on the transistors is a 64-conversion record at
   two corners (``make sine``), outside CI.
-- The crossed corners (``make crossed``) were last run in the previous round
-  of work; the design review gives that run. They are not in CI.
+- The crossed corners (``make crossed``) were last run on the circuits
+  before the wake-up repair; the design review gives that run. They are not
+  in CI.
+- CI takes about 370 run-minutes (README, Run time), more than a two-core
+  machine can run within CI's 120 minutes.
 - comp2's random offset on its present input pair is an estimate, not a
   simulation.

@@ -268,7 +268,10 @@ records that the project's benches did not take. Run A is the whole
        the residue benches 20 to 30 % shorter); psrr, loop and the model's
        block runs take their operating points from their AC runs; the
        model's sums run bit by bit in Icarus.
-     - Not met: CI_TIME_SENTENCE
+     - Not met: run A reads about 370 run-minutes with the planted faults
+       (342 for the rows), about 185 minutes on two cores, and the rows took
+       46 minutes on eight cores; the README's Run time section gives the
+       floor.
    * - M4
      - The datasheet listed four supply pins that ``skorvi_analog`` no longer
        has, and its wake-up statement was false at the slow corners.

@@ -52,7 +52,8 @@ the same table with each figure's source and run, and the curves.
 Which run made each figure: every row below comes from one whole `.ci/run`
 on a clean clone of the commit that added the model deck's shunt, with
 shared/ beside it and an empty HOME (run A); the figures of a first whole run
-two commits earlier were the same wherever both gave one. The staircase
+two commits earlier were the same wherever both gave one, but for the
+model's figures, which that shunt moved in the last digit. The staircase
 decks give comp1 a 15 mV threshold shift, negative in `staircase` and
 positive in `staircase_high`, at every corner. Ranges are over the mismatch
 samples.
@@ -64,8 +65,8 @@ samples.
 | `staircase_mismatch` (project) | `staircase_mismatch.max_error_lsb`, 4 seeds | at most 1.5 LSB | 0.57 to 0.71 | | | |
 | `power` | `staircase.power_mw` | at most 0.8 mW | 0.701 | (0.617) | (0.618) | (0.823) |
 | `model_agreement` | `staircase.model_match_lsb` | at most 1 LSB | 0 | 0 | 1 | 1 |
-| `model_sndr` (stretch) | `model.sndr_db`, 1 MHz, -0.5 dBFS | at least 59 dB | (60.85) | 60.89 | 61.10 | (60.62) |
-| `model_dnl` (stretch), `model_dnl_bound` (project) | `model.dnl_lsb` | none; at most 0.5 LSB | 0.172 | 0.188 | 0.203 | 0.188 |
+| `model_sndr` (stretch) | `model.sndr_db`, 1 MHz, -0.5 dBFS | at least 59 dB | (60.84) | 60.87 | 61.10 | (60.63) |
+| `model_dnl` (stretch), `model_dnl_bound` (project) | `model.dnl_lsb` | none; at most 0.5 LSB | 0.203 | 0.188 | 0.203 | 0.188 |
 | `settling` | `residue.settle_error_mv` | at most 1.0 mV | 0.003 | 0.582 | 0.042 | 0.547 |
 | `residue_gain` | `residue.gain` | 7.88 to 8.12 | 7.980 | 7.975 | 7.988 | 7.956 |
 | `residue_gain_mismatch` (project) | `residue_gain.gain`, 10 samples | 7.88 to 8.12 | 7.977 to 7.986 | 7.970 to 7.981 | 7.983 to 7.989 | 7.950 to 7.963 |
@@ -87,7 +88,7 @@ samples.
 | `flow_setup_slack`, `flow_hold_slack` | `flow.setup_slack_ns` (slow), `flow.hold_slack_ns` (fast) | at least 0 ns | 0.106, 0.185 | | | |
 
 Figures in parentheses are printed at corners where the row does not apply.
-The model's INL at tt / ss_hot / ss_cold / ff_hot: 0.170 / 0.222 / 0.197
+The model's INL at tt / ss_hot / ss_cold / ff_hot: 0.216 / 0.223 / 0.197
 / 0.238 LSB, no missing code. The stage-1 array alone
 (`signoff/cdac1_array.toml`, extracted, corners tt, ss_cold and ff_hot):
 
@@ -127,9 +128,12 @@ Python module, Python 3.11 and make; the logic's flow needs OpenROAD,
 Yosys with `read_slang`, OpenROAD-flow-scripts at `$FLOW_HOME` and the kit at
 `$PDK_ROOT`. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that what failed is on the pending list. Both configurations, the converter's
-and the stage-1 array's, end in SIGNOFF PASS in run A, with
-`signoff/pending` empty.
+that what failed is on the pending list. In run A the stage-1 array's
+configuration ended in SIGNOFF PASS and every row of the converter's was met
+with `signoff/pending` empty, but its planted-fault stage failed: the OTA
+fault's patch no longer applied to the rebuilt bias network, and the run was
+stopped there. The patch was rewritten and the faults were checked again on
+their own (below); no whole run has been made on the final commit.
 
 Run the converter at the typical corner and print its codes:
 
@@ -213,41 +217,44 @@ ss and ff transistors with the opposite resistor and capacitor corners
 ## Run time
 
 Each deck must stay below 15 minutes of CPU on one ngspice thread. The
-minutes below are wall minutes from `scripts/deck_times.py` (from each run's
-command line to the last line of its log), one ngspice thread a run, on this
-machine's eight hyper-threads fully loaded. The converter, residue, loop,
-supply, comparator and sampling decks are from the last whole `.ci/run` that
-finished (35.7 minutes in all), except ripple, which has since lost its DC-step
-frames (8.8 to 10.2 minutes at tt, ss_hot and ss_cold in later single runs,
-two or three at once). The model, staircase-model, flow and
-logic times are from the later whole run that was stopped; that run also
-had split supply pins that made every converter deck about three times slower
-(note on the split supply pins), since removed, so its converter times are not
-given.
+minutes below are wall minutes from `scripts/deck_times.py` in run A (from
+each run's command line to the last line of its log), one ngspice thread a
+run, with signoff running eight at once on this machine's eight cores; in
+its last ten minutes a separate check of the planted faults ran beside it.
 
 | Deck | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase (deck) | 6.0 | 5.9 | 6.2 | 6.3 |
-| staircase, the model's block runs and model after the deck | about 2.5 | | | |
-| staircase_high | 5.2 | 4.9 | 5.1 | 5.2 |
-| staircase_mismatch, slowest of 4 | 5.1 | | | |
-| ripple | 9.6 | 8.8 | 10.2 | not run |
-| model | 6.6 | 6.4 | 6.9 | 7.1 |
-| residue | 1.7 | 1.7 | 1.7 | 1.7 |
-| residue_gain, slowest of 10 | 1.2 | 1.2 | 1.4 | 1.3 |
-| loop | 3.7 | 4.3 | 3.9 | 3.2 |
-| psrr, slowest of 20 | 1.7 | 1.2 | 1.1 | 1.5 |
-| comp2 | 0.9 | 0.9 | 0.9 | 0.9 |
-| comp1_offset, slowest of 20 | 0.1 | 0.1 | 0.1 | 0.2 |
-| sampling | 0.8 | 0.7 | 0.8 | 0.8 |
-| flow (`make flow-bench`, runs once) | 8.5 | | | |
-| logic (`make logic-bench`, runs once) | 0.0 | | | |
+| staircase (deck, the model's block runs and the model) | 9.6 | 9.5 | 9.9 | 10.3 |
+| staircase_high | 9.2 | 8.5 | 9.3 | 9.5 |
+| staircase_mismatch, slowest of 4 | 7.7 | | | |
+| ripple | 11.6 | 11.3 | 11.8 | 11.6 |
+| model | 5.9 | 5.6 | 5.7 | 5.6 |
+| residue | 1.4 | 1.3 | 1.4 | 1.3 |
+| residue_gain, slowest of 10 | 1.2 | 1.1 | 1.2 | 1.1 |
+| startup, slowest of 10 | 0.1 | 0.1 | 0.1 | 0.1 |
+| loop | 3.8 | 4.1 | 3.4 | 3.1 |
+| psrr, slowest of 20 | 1.2 | 1.5 | 1.2 | 1.0 |
+| comp2 | 1.7 | 1.4 | 1.6 | 1.5 |
+| comp1_offset, slowest of 20 | 0.3 | 0.2 | 0.3 | 0.3 |
+| sampling | 0.8 | 0.9 | 1.0 | 0.9 |
+| flow (runs once) | 7.2 | | | |
+| logic (runs once) | 0.0 | | | |
 
-The planted faults rerun their rows at every corner: the model fault the
-whole model bench (about 27 minutes in all), the OTA fault the residue bench
-(7), the logic fault the logic bench. All runs add up to about 325 minutes
-here. Alone on the machine a psrr sample took 50 s (1.1 to 1.7 minutes here)
-and the loop bench at ss_cold 3.1 minutes (3.9 here); at that ratio a
-two-core machine should need about 115 to 120 minutes, at the 120-minute
-bound. The largest items are psrr (80 runs), the model bench with its fault
-(8 runs), residue_gain (40 runs) and the converter decks.
+The converter's rows add up to 342 run-minutes, and the planted faults rerun
+the residue bench (about 6 minutes in all) and the model bench (about 23) at
+every corner: about 370 run-minutes, or about 185 minutes on two cores, and
+the rows took 46 minutes of wall time on eight cores. That is over the 200
+run-minutes (100 on two cores, where CI must finish within 120) and the
+30-minute aim on eight cores: CI would not finish on a two-core machine. The
+floor is the sixteen converter decks (about 150 run-minutes here, about
+95 CPU-minutes alone: 1.6 us of the whole converter takes about 13,000 time
+points at four Newton iterations each over 800 MOSFETs with the kit's body
+networks), the 80 psrr and 40 residue_gain runs (each pays about 10 s of
+subcircuit expansion and two to three operating points of about 1,500
+iterations), and the model bench twice at every corner. What was cut: the
+warm-ups end at the stated wake-up (reset at 12.5 T instead of 41.5 T),
+residue and residue_gain run 20 to 30 % shorter, psrr, loop and the model's
+residue deck take their operating points from their AC runs, and the model's
+sums in Icarus run bit by bit. A looser relative tolerance (2e-3) cut a
+converter deck by 15 % but moved codes by 3 LSB, and gear integration made
+it 30 % slower, so neither was kept.
