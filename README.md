@@ -109,7 +109,14 @@ the stage-2 DAC that moves the model's DNL
 (`tests/faults/cdac2_extra_cap_square_missing.patch`, fails
 `model_dnl_bound`), one in the layout (`tests/faults/cdac1_b5_on_flip_track.patch`,
 fails LVS) and one in the logic (`tests/faults/ctrl_correction_off_by_8.patch`,
-fails `logic_bench`); FAULTS_SENTENCE
+fails `logic_bench`). The layout fault was caught at every corner in run A.
+On the final commit `signoff run signoff/skorvi.toml --only faults` made
+each of the other three fail its row: `residue_gain` 5.54 to 6.92 over the
+four corners, `model_dnl_bound` 0.719 to 0.813 LSB at every corner, and 65
+failures of the logic bench; that run was stopped while it ran the clean
+rows again, so it gave no verdict. The OTA fault is new: the old one swapped
+the string resistors around a cascode tap that the rebuilt bias no longer
+has.
 
 Whole-converter sines on the transistors (`make sine`, 13 cycles in 64
 conversions at 0.79 V, recorded from the first valid conversion, extracted
