@@ -28,7 +28,7 @@ rfbl vfb vfbg sky130_fd_pr__res_generic_m1 w=0.5 l=1  $ 0.3 ohm metal link, the 
 * current alone slews for microseconds after power-up; the follower moves it
 * within a few tens of nanoseconds and the replica nodes carry only small devices.
 xmpq vbq oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one xmpv: 5 uA
-xmnq vbq vbq vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and wide: the sinks below copy it within 1 %
+xmnq vbq vbq vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and wide: a quarter of the W 1 L 0.5 mirror's threshold mismatch
 xrcp vdda ycr vssa sky130_fd_pr__res_high_po_0p35 l=54.8  $ 5 uA x 56 kohm = 0.28 V of load drain room, ratio-set
 xmcr vcpr vcpr ycr vdda sky130_fd_pr__pfet_01v8_lvt w=8.75 l=1 ad=2.538 as=2.538 pd=18.08 ps=18.08  $ one cascode finger at 5 uA: the cascode's density
 xmpn vgn oao vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one xmpv: 5 uA into the follower replica
@@ -47,7 +47,7 @@ xrt sr vssa vssa sky130_fd_pr__res_high_po_0p35 l=5.9  $ 0.15 V of tail room: th
 * vcm_in buffer: unity-gain follower of the string's top
 * The stage-1 top plates (4.2 pF) hang on vcm_in while tracking and in reset;
 * the string alone (30 kohm) left them creeping for ten conversions.
-xmvt vts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8  $ eight units: 80 uA restores the top plates' charge within the 25 ns of tracking
+xmvt vts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8  $ eight units: at 40 uA the top plates' charge still left vcm_in 40 mV short in the fourth conversion at ss_hot
 xmv1 vmd vcmr vts vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ lvt: 0.3 V of drain room at 1.24 V in and 1.62 V supply
 xmv2 vcm_in vcmf vts vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ as xmv1
 xmvp1 vmd vmd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ lvt: the mirror node stays above the input less a vgs
