@@ -97,8 +97,8 @@ Fix
   transmission gates, so the sense caps start every conversion at the
   refresh level and no start-up error survives a conversion.
 
-The start-up deck with 10 mismatch samples at each corner gives at most
-1.99 mV for any node, and ``residue_gain_mismatch`` reads 7.972 to 7.994 at
-ss_hot and ss_cold (``signoff sim signoff/skorvi.toml startup`` and
-``residue_gain``, each with ``--samples 10``). The power at tt rose from 0.502
-to about 0.70 mW, most of it the buffer.
+In run A of the README (the whole ``.ci/run`` on the final circuits) the
+start-up deck with 10 mismatch samples at each corner gives at most 2.41 mV
+for any node, ``residue_gain_mismatch`` reads 7.950 to 7.989 over the four
+corners, and the power at tt is 0.701 mW against the first build's 0.502 mW,
+most of the rise in the buffer.
