@@ -130,15 +130,20 @@ devices. The SkyWater SKY130 PDK documentation (Device details, 1.8 V NMOS
 and PMOS FET and MiM capacitor) gives the ranges where the models are valid:
 0 to 1.95 V for Vds and Vgs of the 1.8 V and low-threshold transistors,
 +0.3 to -1.95 V for an NMOS's Vbs (-0.3 to +1.95 V for a PMOS), and 5 V
-across a MIM capacitor. No device terminal pair sees more than vdda, apart
-from the short overshoot of ``xpass`` below. The boosted gates reach vdda
-plus the input above vssa, and the wells of ``xch`` and ``xpass`` reach the
-same level. That stress lies across the depletion region under an inverted
-channel and across the n-well junction, and stays below the sum of the Vgs
-and Vbs ranges (3.9 V). The figures below are the largest in the sampling
-bench at each corner (schematic, ``signoff sim signoff/skorvi.toml sampling
---corner CORNER``). Note that at ff_hot the specification's 1.98 V supply
-already puts 1.98 V on the gate of every inverter, 30 mV beyond that range.
+across a MIM capacitor. As tracking starts, ``xpass`` shares the charge of
+``cb`` with the gate net before ``xbin`` lifts the bottom plate, so the
+bottom plate is pulled below vssa until its junctions conduct. For that
+moment ``xpgs``, ``xpgu`` and ``xpgf`` see more than vdda, beyond the ranges
+above, and the junctions on the bottom plate forward-bias into the
+substrate. The table below does not list these devices. The boosted gates
+reach vdda plus the input above vssa, and the wells of ``xch`` and ``xpass``
+reach the same level. That stress lies across the depletion region under an
+inverted channel and across the n-well junction, and stays below the sum of
+the Vgs and Vbs ranges (3.9 V). The figures below are the largest in the
+sampling bench at each corner (schematic, ``signoff sim signoff/skorvi.toml
+sampling --corner CORNER``). Note that at ff_hot the specification's 1.98 V
+supply already puts 1.98 V on the gate of every inverter, 30 mV beyond that
+range.
 
 .. list-table:: Largest bootstrap voltages in V (schematic), sampling bench
    :header-rows: 1

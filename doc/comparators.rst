@@ -474,10 +474,13 @@ decision time at ss_cold is for 0.75 V on 0.3 pF; on the stage-2 DAC the
 plates sit at 0.91 V, and the searches below decide within half a cycle.
 
 At 0.84 V, the low end of the stage-2 top plates' common mode, and ss_cold,
-``comp2`` decides 0.1 mV in 1.44 ns and 2 mV, a quarter of a stage-2 step
-at the comparator, in 0.94 ns (nominal devices, ``signoff sim
-signoff/skorvi.toml comp2_char --corner ss_cold --at vcm=0.84 --at
-od=0.1m,2m``). The logic's ``cmp2`` budget is 1.5 ns from these figures.
+the first of ``comp2``'s outputs rises 1.44 ns after the strobe for 0.1 mV
+and 0.94 ns for 2 mV, a quarter of a stage-2 step at the comparator (nominal
+devices, ``signoff sim signoff/skorvi.toml comp2_char --corner ss_cold --at
+vcm=0.84 --at od=0.1m,2m``). When the decision is low, ``outp``, which the
+logic reads as ``cmp2``, falls one latch gate after ``outn`` rises, and these
+figures leave that gate out. The logic's ``cmp2`` budget is 1.5 ns from
+these figures.
 
 **Offset, 20 fixed-seed mismatch samples at each corner** (same benches and
 common modes, ``--samples 20``); sigma is about the mean:
@@ -491,7 +494,7 @@ common modes, ``--samples 20``); sigma is about the mean:
      - Sigma
      - 3 sigma
      - Worst sample
-     - Slowest 0.1 mV decision
+     - Slowest 0.1 mV decision, first output rising
    * - ``comp1``
      - tt
      - -0.62 mV

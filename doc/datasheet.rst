@@ -62,7 +62,10 @@ Ports
      - Function
    * - ``clk``
      - in
-     - 120 MHz, both edges used
+     - 120 MHz, 50 % duty cycle, both edges used. The logic's half-cycle
+       paths are closed at 50 % only: ``trk1`` with about 0.1 ns to spare at
+       the slow corner, ``cmp2`` with none once the fall of ``cmp2`` is
+       counted ("Logic flow" note)
    * - ``rst_n``
      - in
      - Synchronous reset, active low
@@ -106,8 +109,9 @@ samples each (the results below give the worst).
 
 The logic's timing is closed in the stock OpenROAD flow for sky130hd at
 120 MHz, at the slow and fast corners with a 5 % derate; the port budgets
-that it meets come from the blocks' measured settling and decision times
-("Logic flow" note).
+that it meets come from the blocks' measured settling and decision times.
+The decision budgets run to the first comparator output that rises, not to
+the fall of ``cmp1`` or ``cmp2`` ("Logic flow" note).
 
 Operating conditions
 --------------------
@@ -128,7 +132,7 @@ Operating conditions
    * - Bias
      - 10 uA
    * - Clock
-     - 120 MHz, 16 periods a conversion (7.5 MS/s)
+     - 120 MHz with a 50 % duty cycle, 16 periods a conversion (7.5 MS/s)
 
 The corners simulated are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 105 C), each slow and fast corner with

@@ -285,6 +285,13 @@ records that the project's benches did not take. Run A is the whole
      - minor
      - The review is described by what it read and found.
      - Reading.
+   * - M6
+     - Decision budgets ran to the first comparator output rising, not to
+       ``cmp1`` or ``cmp2``; the bootstrap's ``pg`` devices see more than vdda
+       as tracking starts; the clock's duty cycle was not stated.
+     - minor
+     - The documents state each.
+     - Reading.
 
 Crossed corners
 ---------------

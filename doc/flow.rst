@@ -117,14 +117,16 @@ it.
      - 1.0
      - 0
      - comp1 decides 0.1 mV in 0.83 ns, slowest of 20 mismatch samples at
-       0.70 V (Comparators, Results)
+       0.70 V (Comparators, Results), to the first output that rises;
+       ``cmp1`` falls one latch gate later, which the budget leaves out
    * - ``cmp2`` (input)
      - ``strobe2``
      - 1.5
      - 0
      - comp2 decides 0.1 mV in 1.44 ns and a quarter stage-2 step (2 mV) in
        0.94 ns at 0.84 V, the low end of its working common mode
-       (Comparators, Results)
+       (Comparators, Results), to the first output that rises; ``cmp2``
+       falls one latch gate later, which the budget leaves out
    * - ``trk1``, falling
      - ``strobe1``
      - 3.45
@@ -290,13 +292,16 @@ with the same SDC:
      - 2.690
      - 3.728
 
-``trk1`` is the tightest path because the first trial has only the half
-cycle from 2.5 to the strobe at 3.0 and takes longer to settle than the bit
-trials. At the slow corner the register sees the falling edge 1.08 ns after
-the clock port and its clock to Q into the port takes 0.73 ns; the strobe
-reaches ``clk1`` 1.20 ns after the clock port, 0.61 ns of it in the port's
-delay buffer. That leaves 3.56 ns of the half cycle against the 3.45 ns
-budget.
+The ``cmp2`` budget leaves out the fall of ``outp``, so the ``cmp2`` path's
+0.225 ns at the slow corner is no margin.
+
+Against the budgets as set, ``trk1`` is the tightest path because the first
+trial has only the half cycle from 2.5 to the strobe at 3.0 and takes longer
+to settle than the bit trials. At the slow corner the register sees the
+falling edge 1.08 ns after the clock port and its clock to Q into the port
+takes 0.73 ns; the strobe reaches ``clk1`` 1.20 ns after the clock port, 0.61
+ns of it in the port's delay buffer. That leaves 3.56 ns of the half cycle
+against the 3.45 ns budget.
 
 The RTL is unchanged: with measured budgets every path closes without
 shortening the SAR logic.

@@ -20,9 +20,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp1 cmp2 r
 set_load 0.02 [all_outputs]
 
 # Port budgets; trials and decisions from measurements at ss_cold, rounded up
-# comp1: 0.83 ns for 0.1 mV, slowest of 20 mismatch samples at 0.70 V (Comparators, Results; comp1 delay_ns, signoff sim signoff/skorvi.toml comp1 --corner ss_cold --samples 20)
+# comp1: 0.83 ns for 0.1 mV, slowest of 20 mismatch samples at 0.70 V, to the first output that rises; cmp1 falls one latch gate later, which the budget leaves out (Comparators, Results; comp1 delay_ns, signoff sim signoff/skorvi.toml comp1 --corner ss_cold --samples 20)
 set decision1_ns 1.0
-# comp2: 1.44 ns for 0.1 mV and 0.94 ns for 2 mV (a quarter step) at 0.84 V (Comparators, Results; comp2_char delay_ns, signoff sim signoff/skorvi.toml comp2_char --corner ss_cold --at vcm=0.84 --at od=0.1m,2m)
+# comp2: 1.44 ns for 0.1 mV and 0.94 ns for 2 mV (a quarter step) at 0.84 V, to the first output that rises; cmp2 falls one latch gate later, which the budget leaves out (Comparators, Results; comp2_char delay_ns, signoff sim signoff/skorvi.toml comp2_char --corner ss_cold --at vcm=0.84 --at od=0.1m,2m)
 set decision2_ns 1.5
 # trk1: the first trial settles to 13 mV at the input, the plan's settling and kickback share of the 58 mV that the redundancy corrects, in 3.42 ns (Stage-1 array and switches, Trial settling; trial1_settle settle_first_ns, signoff sim signoff/skorvi.toml trial1_settle --corner ss_cold --at vin=0.78,-0.78)
 set settle_trk1_ns 3.45
